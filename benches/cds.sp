@@ -40,8 +40,8 @@ xbias_az vdd 0 isink_az ia_az ibiasb_az bias_gen
 vsense_az ia_az ibias_az 0
 xsink_az colq isink_az 0 column_sink
 * the integrator's sampler as load, held in phase 1 with Cs on VCDS
-xsc_az y_az vrefp vrefn vcm binn_az bout_az off off on off off on on off on off off on off on off on vdd 0 sc_array
-xotb_az vcm binn_az bout_az ibiasb_az vdd 0 ota
+xcore_az y_az vrefp vrefn vcm ibiasb_az binn_az bout_az bout_az off off
++ on off off on on off on off off on off on off on vdd 0 integrator_core
 rdcb_az binn_az bout_az 1g
 ccmp_az bout_az 0 20f
 * loop probe at the OTA output
@@ -59,8 +59,8 @@ xbias_amp vdd 0 isink_amp ia_amp ibiasb_amp bias_gen
 vsense_amp ia_amp ibias_amp 0
 xsink_amp colq isink_amp 0 column_sink
 * the integrator's sampler as load, held in phase 1 with Cs on VCDS
-xsc_amp y_amp vrefp vrefn vcm binn_amp bout_amp off off on off off on on off on off off on off on off on vdd 0 sc_array
-xotb_amp vcm binn_amp bout_amp ibiasb_amp vdd 0 ota
+xcore_amp y_amp vrefp vrefn vcm ibiasb_amp binn_amp bout_amp bout_amp off off
++ on off off on on off on off off on off on off on vdd 0 integrator_core
 rdcb_amp binn_amp bout_amp 1g
 ccmp_amp bout_amp 0 20f
 * loop probe at the OTA output

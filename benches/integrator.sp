@@ -72,16 +72,14 @@ rcolt colt0 colt 20k
 ccolt colt 0 1.5p
 
 * integrator, normal mode, VCDS 0.9 V: d = 0 in cycles 0-1, 1 in cycles 2-4, then 0
-xsc_n vcds vrefp vrefn vcm inn_n vint_n int_rst off p1 p1_b p2 p2_b p1d p1d_b
-+ p1d p1d_b p2d p2d_b dp dp_b dn dn_b vdd 0 sc_array
-xotb_n vcm inn_n vint_n ibb_n vdd 0 ota
+xcore_n vcds vrefp vrefn vcm ibb_n inn_n vint_n vint_n int_rst off p1 p1_b p2 p2_b p1d p1d_b
++ p1d p1d_b p2d p2d_b dp dp_b dn dn_b vdd 0 integrator_core
 ibb_n vdd ibb_n 2u
 ccmp_n vint_n 0 20f
 
 * integrator, test mode with flip high, VCDS 0.7 V: d = 1 in cycle 3 only
-xsc_f vcdsf vrefp vrefn vcm inn_f vint_f int_rst on p1 p1_b p2 p2_b p1d p1d_b
-+ p2d p2d_b p1d p1d_b dpf dpf_b dnf dnf_b vdd 0 sc_array
-xotb_f vcm inn_f vint_f ibb_f vdd 0 ota
+xcore_f vcdsf vrefp vrefn vcm ibb_f inn_f vint_f vint_f int_rst on p1 p1_b p2 p2_b p1d p1d_b
++ p2d p2d_b p1d p1d_b dpf dpf_b dnf dnf_b vdd 0 integrator_core
 ibb_f vdd ibb_f 2u
 ccmp_f vint_f 0 20f
 
@@ -89,9 +87,8 @@ ccmp_f vint_f 0 20f
 xcds_n col vclamp vrefp vrefn vcm sh az off off inn_a_n vcds_n vdd 0 cds_network
 xota_n vclamp inn_a_n vcds_n iba_n vdd 0 ota
 iba_n vdd iba_n 2u
-xsc_cn vcds_n vrefp vrefn vcm inn_cn vint_cn int_rst off p1 p1_b p2 p2_b p1d p1d_b
-+ p1d p1d_b p2d p2d_b dp dp_b dn dn_b vdd 0 sc_array
-xotb_cn vcm inn_cn vint_cn ibb_cn vdd 0 ota
+xcore_cn vcds_n vrefp vrefn vcm ibb_cn inn_cn vint_cn vint_cn int_rst off p1 p1_b p2 p2_b p1d p1d_b
++ p1d p1d_b p2d p2d_b dp dp_b dn dn_b vdd 0 integrator_core
 ibb_cn vdd ibb_cn 2u
 ccmp_cn vint_cn 0 20f
 
@@ -99,9 +96,8 @@ ccmp_cn vint_cn 0 20f
 xcds_t colt vclamp vrefp vrefn vcm sh az on flip inn_a_t vcds_t vdd 0 cds_network
 xota_t vclamp inn_a_t vcds_t iba_t vdd 0 ota
 iba_t vdd iba_t 2u
-xsc_ct vcds_t vrefp vrefn vcm inn_ct vint_ct int_rst on p1 p1_b p2 p2_b p1d p1d_b
-+ p1d p1d_b p2d p2d_b dp dp_b dn dn_b vdd 0 sc_array
-xotb_ct vcm inn_ct vint_ct ibb_ct vdd 0 ota
+xcore_ct vcds_t vrefp vrefn vcm ibb_ct inn_ct vint_ct vint_ct int_rst on p1 p1_b p2 p2_b p1d p1d_b
++ p1d p1d_b p2d p2d_b dp dp_b dn dn_b vdd 0 integrator_core
 ibb_ct vdd ibb_ct 2u
 ccmp_ct vint_ct 0 20f
 

@@ -1,5 +1,10 @@
 OTA B loop gain in the integrator: phase 1, phase 2 and reset
 
+* the blocks around the core
+.include ../spice/bias_gen.spice
+.include ../spice/ota.spice
+.include ../spice/column_sink.spice
+
 .param vdd=1.8
 vdd vdd 0 {vdd}
 
@@ -27,9 +32,8 @@ roff off0 off 100
 * sin sin_b sref sref_b dp dp_b dn dn_b (normal mode, flip low, d = 1 in phase 2)
 
 * p1
-xsc_p1 vcds vrefp vrefn vcm inn_p1 y_p1 off off
-+ on off off on on off on off off on off on off on vdd 0 sc_array
-xota_p1 vcm inn_p1 x_p1 ibias_p1 vddb_p1 0 ota
+xcore_p1 vcds vrefp vrefn vcm ibias_p1 inn_p1 x_p1 y_p1 off off
++ on off off on on off on off off on off on off on vddb_p1 0 integrator_core
 vsupply_p1 vdd vddb_p1 0
 * bias from the reference, with OTA A and the column sink on its other outputs
 xbias_p1 vdd 0 isink_p1 ia_p1 ib_p1 bias_gen
@@ -38,6 +42,8 @@ xotaa_p1 vcm fa_p1 fa_p1 ia_p1 vdd 0 ota
 xsink_p1 col isink_p1 0 column_sink
 * comparator input, gate and kickback estimate
 ccmp_p1 y_p1 0 20f
+* VINT wire, as in the modulator
+cwvint_p1 y_p1 0 15f
 * loop probe at the OTA output
 vt_p1 y_p1 x_p1 dc 0 ac 0
 it_p1 0 x_p1 dc 0 ac 0
@@ -45,9 +51,8 @@ it_p1 0 x_p1 dc 0 ac 0
 rdc_p1 inn_p1 y_p1 1g ac=1e18
 
 * p2
-xsc_p2 vcds vrefp vrefn vcm inn_p2 y_p2 off off
-+ off on on off off on off on on off on off off on vdd 0 sc_array
-xota_p2 vcm inn_p2 x_p2 ibias_p2 vddb_p2 0 ota
+xcore_p2 vcds vrefp vrefn vcm ibias_p2 inn_p2 x_p2 y_p2 off off
++ off on on off off on off on on off on off off on vddb_p2 0 integrator_core
 vsupply_p2 vdd vddb_p2 0
 * bias from the reference, with OTA A and the column sink on its other outputs
 xbias_p2 vdd 0 isink_p2 ia_p2 ib_p2 bias_gen
@@ -56,6 +61,8 @@ xotaa_p2 vcm fa_p2 fa_p2 ia_p2 vdd 0 ota
 xsink_p2 col isink_p2 0 column_sink
 * comparator input, gate and kickback estimate
 ccmp_p2 y_p2 0 20f
+* VINT wire, as in the modulator
+cwvint_p2 y_p2 0 15f
 * loop probe at the OTA output
 vt_p2 y_p2 x_p2 dc 0 ac 0
 it_p2 0 x_p2 dc 0 ac 0
@@ -63,9 +70,8 @@ it_p2 0 x_p2 dc 0 ac 0
 rdc_p2 inn_p2 y_p2 1g ac=1e18
 
 * rst
-xsc_rst vcds vrefp vrefn vcm inn_rst y_rst on off
-+ on off off on on off on off off on off on off on vdd 0 sc_array
-xota_rst vcm inn_rst x_rst ibias_rst vddb_rst 0 ota
+xcore_rst vcds vrefp vrefn vcm ibias_rst inn_rst x_rst y_rst on off
++ on off off on on off on off off on off on off on vddb_rst 0 integrator_core
 vsupply_rst vdd vddb_rst 0
 * bias from the reference, with OTA A and the column sink on its other outputs
 xbias_rst vdd 0 isink_rst ia_rst ib_rst bias_gen
@@ -74,6 +80,8 @@ xotaa_rst vcm fa_rst fa_rst ia_rst vdd 0 ota
 xsink_rst col isink_rst 0 column_sink
 * comparator input, gate and kickback estimate
 ccmp_rst y_rst 0 20f
+* VINT wire, as in the modulator
+cwvint_rst y_rst 0 15f
 * loop probe at the OTA output
 vt_rst y_rst x_rst dc 0 ac 0
 it_rst 0 x_rst dc 0 ac 0
@@ -83,7 +91,7 @@ rdc_rst inn_rst y_rst 1g ac=1e18
 .control
 set num_threads=1
 op
-let tail_margin = abs(@m.xota_p2.xm0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota_p2.xm0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let tail_margin = abs(@m.xcore_p2.xamplifier.xm0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore_p2.xamplifier.xm0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let tail_margin_mv = 1000*tail_margin
 let vint_p1 = v(y_p1)
 let vint_p2 = v(y_p2)

@@ -1,8 +1,28 @@
-* incremental sigma-delta modulator: sampler, integrator, comparator and phases
+* incremental sigma-delta modulator: integrator core, comparator and phases
 
 .subckt modulator vcds vrefp vrefn vcm clk run flip test int_rst ibias d vint vdd vss
-xarray vcds vrefp vrefn vcm amp_inn vint int_rst test p1 p1_b p2 p2_b p1d p1d_b sin sin_b sref sref_b dp dp_b dn dn_b vdd vss sc_array
-xamplifier vcm amp_inn vint ibias vdd vss ota
+* OTA B's output and the array's VINT side are separate ports of the core, joined here
+xcore vcds vrefp vrefn vcm ibias amp_inn vint vint int_rst test p1 p1_b p2 p2_b p1d p1d_b
++ sin sin_b sref sref_b dp dp_b dn dn_b vdd vss integrator_core
 xcomparator vint vcm cmp d d_b vdd vss comparator
 xphases clk run flip d p1 p1_b p2 p2_b p1d p1d_b sin sin_b sref sref_b dp dp_b dn dn_b cmp vdd vss phase_gen
+
+* wire estimates, about 60 um of line from the phase generator and the comparator
+cwvint vint vss 15f
+cwp1 p1 vss 10f
+cwp1b p1_b vss 10f
+cwp2 p2 vss 10f
+cwp2b p2_b vss 10f
+cwp1d p1d vss 10f
+cwp1db p1d_b vss 10f
+cwsin sin vss 10f
+cwsinb sin_b vss 10f
+cwsref sref vss 10f
+cwsrefb sref_b vss 10f
+cwdp dp vss 10f
+cwdpb dp_b vss 10f
+cwdn dn vss 10f
+cwdnb dn_b vss 10f
+cwcmp cmp vss 10f
+cwd d vss 10f
 .ends modulator
