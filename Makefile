@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/goucol.toml
 LEVEL ?= 0.5
 
-.PHONY: all deps rtl gmid row tests test check clean
+.PHONY: all deps rtl gmid row convergence crossings mismatch tests test check clean
 
 all: rtl
 
@@ -23,10 +23,27 @@ build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 gmid: deps
 	$(PYTHON) tools/gmid.py build
 
-# one normal row at LEVEL, then one test-mode row, at tt and 27 C
+# one normal row at LEVEL and a pair of test-mode rows (no offset, then 20 mV), at tt and 27 C, side by side
 row: deps rtl
-	$(SIGNOFF) sim $(CONFIG) conversion --corner tt --at level=$(LEVEL) --at temp=27 --out build/row/conversion
-	$(SIGNOFF) sim $(CONFIG) test_mode --corner tt --at offset_mv=0 --out build/row/test_mode
+	rm -rf build/row
+	mkdir -p build/row
+	$(SIGNOFF) sim $(CONFIG) conversion --corner tt --at level=$(LEVEL) --at temp=27 --out build/row/conversion > build/row/conversion.log 2>&1 & conversion=$$!; \
+	$(SIGNOFF) sim $(CONFIG) test_mode --corner tt --at offset_mv=20 --out build/row/test_mode > build/row/test_mode.log 2>&1 & test_mode=$$!; \
+	wait $$conversion; status=$$?; wait $$test_mode; status=$$((status | $$?)); \
+	cat build/row/conversion.log build/row/test_mode.log; \
+	$(PYTHON) -m goucol.row build/row && exit $$status
+
+# every whole-column deck at its committed step and at 1 ns, recorded in doc/convergence.md
+convergence: deps rtl
+	$(PYTHON) tools/convergence.py --out build/convergence --report doc/convergence.md
+
+# each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.md
+crossings: deps rtl
+	$(PYTHON) tools/crossings.py --out build/crossings --report doc/crossings.md
+
+# the test signature over 30 mismatch samples at tt, recorded in doc/mismatch.md
+mismatch: deps rtl
+	$(PYTHON) tools/mismatch.py --samples 30 --out build/mismatch/runs --report doc/mismatch.md
 
 tests: deps
 	$(PYTHON) -m pytest -q tests

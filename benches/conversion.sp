@@ -14,13 +14,9 @@ vvclamp vclamp_source 0 0.6
 * TEST rises in mid-conversion (cycle 119); the row must still end as a normal conversion
 vtest test_source 0 pwl(0 0 30u 0 30.001u {vdd})
 
-.tran 10n 57.8u
+.save v(clk) v(d) v(run) v(flip) v(valid) v(code_v) v(signature_v) v(col) v(xpixel.fd) v(vcds) v(vint) v(az) v(sh)
+.tran 10n 57.8u 0 {max_step}
 .control
-set num_threads=1
-* The XSPICE bridges make ngspice cut trtol to 1, which triples the time points
-* for no gain in accuracy here; 7 is its own default.
-set xtrtol=7
-option klu
 run
 let fd = v(xpixel.fd)
 set wr_singlescale

@@ -35,11 +35,45 @@ xdrive_run run_source vss vss vdd vdd run sky130_fd_sc_hd__buf_2
 xdrive_flip low_source vss vss vdd vdd flip sky130_fd_sc_hd__buf_2
 xdrive_test low_source vss vss vdd vdd test sky130_fd_sc_hd__buf_2
 
+* wire estimates of the control nets, about 100 um from the sequencer's cells
+cwire_az az vss 15f
+cwire_sh sh vss 15f
+cwire_int_rst int_rst vss 15f
+cwire_run run vss 15f
+cwire_flip flip vss 15f
+cwire_test test vss 15f
+
 xcolumn col vclamp vrefp vrefn vcm clk sh az test flip int_rst run d vcds vint vdda vss column
 
-.tran 5n 5.6u
+* The committed deck steps at most 5 ns; the convergence check runs it at 1 ns.
+.param max_step=5n
+
+* 1 ns points for 150 ns after AZ falls and for 300 ns after SH and INT_RST fall, where the
+* circuit releases its held nodes through RC delays that carry no simulator breakpoint
+vfine fine 0 pwl(0 0 1 0)
+
+.save v(clk) v(d) v(run) v(az) v(sh) v(col) v(vcds) v(vint) v(vclamp) v(vrefp) v(vcm) v(vrefn)
+.tran 5n 5.6u 0 {max_step}
 .control
 set num_threads=1
+* gmin at 1e-15 S leaves the junction leakage as the models give it.
+option gmin=1e-15
+compose starts values 0.904e-6 1.904e-6
+compose lengths values 150 300
+let points = vector(2*(lengths[0] + lengths[1] + 2))
+let index = 0
+let window = 0
+while window < 2
+  let step = 0
+  while step <= lengths[window]
+    let points[2*index] = starts[window] + step*1e-9
+    let points[2*index + 1] = index % 2
+    let index = index + 1
+    let step = step + 1
+  end
+  let window = window + 1
+end
+alter @vfine[pwl] = points
 run
 set wr_singlescale
 set wr_vecnames

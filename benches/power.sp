@@ -6,13 +6,9 @@ column power over one row at half scale
 vvclamp vclamp_source 0 0.6
 vtest test_source 0 0
 
-.tran 10n 58.1u
+.save v(clk) v(vdda) i(vanalog) i(vsupply)
+.tran 10n 58.1u 0 {max_step}
 .control
-set num_threads=1
-* The XSPICE bridges make ngspice cut trtol to 1, which triples the time points
-* for no gain in accuracy here; 7 is its own default.
-set xtrtol=7
-option klu
 run
 * one row of 287 clocks, from the first rising edge after reset
 meas tran row_start when v(clk)=0.9 rise=3

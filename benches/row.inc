@@ -47,6 +47,17 @@ xdrive_run cell_run vss vss vdd vdd run sky130_fd_sc_hd__buf_2
 xdrive_flip cell_flip vss vss vdd vdd flip sky130_fd_sc_hd__buf_2
 xdrive_test_mode cell_test_mode vss vss vdd vdd test_mode sky130_fd_sc_hd__buf_2
 
+* wire estimates of the control nets, about 100 um from the sequencer's cells
+cwire_rs rs vss 15f
+cwire_rst_n rst_n vss 15f
+cwire_tx tx vss 15f
+cwire_az az vss 15f
+cwire_sh sh vss 15f
+cwire_int_rst int_rst vss 15f
+cwire_run run vss 15f
+cwire_flip flip vss 15f
+cwire_test_mode test_mode vss 15f
+
 * readout of VALID, CODE and SIGNATURE for the measurement, one volt per count
 abridge_read [logic_valid logic_c7 logic_c6 logic_c5 logic_c4 logic_c3 logic_c2 logic_c1 logic_c0
 + logic_s9 logic_s8 logic_s7 logic_s6 logic_s5 logic_s4 logic_s3 logic_s2 logic_s1 logic_s0]
@@ -66,3 +77,45 @@ ccolumn col vss 1.5p
 
 * column
 xcolumn col vclamp vrefp vrefn vcm clk sh az test_mode flip int_rst run d vcds vint vdda vss column
+
+* simulator settings shared by the row decks
+* The committed decks step at most 10 ns; the convergence check runs them at 1 ns.
+.param max_step=10n
+
+* Fine time points after the circuit's own release events. The CDS stage and the integrator
+* core release their held nodes through RC delays that carry no simulator breakpoint, so this
+* dummy source puts a corner every nanosecond for 150 ns after AZ falls and for 300 ns after
+* INT_RST falls, in each of the first two rows.
+vfine fine 0 pwl(0 0 1 0)
+
+.control
+set num_threads=1
+* The XSPICE bridges make ngspice cut trtol to 1, which triples the time points
+* for no gain in accuracy here; 7 is its own default.
+set xtrtol=7
+* gmin at 1e-15 S leaves the junction leakage as the models give it.
+option klu gmin=1e-15
+
+* first row at 500 ns, 287 clocks of 200 ns per row; AZ falls 19 clocks and INT_RST 28 clocks in
+let row_length = 287*200e-9
+compose starts values 4.3e-6 6.1e-6
+compose lengths values 150 300
+let points = vector(2*2*(lengths[0] + lengths[1] + 2))
+let index = 0
+let row = 0
+while row < 2
+  let window = 0
+  while window < 2
+    let step = 0
+    while step <= lengths[window]
+      let points[2*index] = starts[window] + row*row_length + step*1e-9
+      let points[2*index + 1] = index % 2
+      let index = index + 1
+      let step = step + 1
+    end
+    let window = window + 1
+  end
+  let row = row + 1
+end
+alter @vfine[pwl] = points
+.endc

@@ -1,13 +1,29 @@
-startup: bias reference from an unbiased start, 10 us supply ramp
+startup: bias reference from an unbiased start, 10 us supply ramp, with its real loads
 vdd vdd 0 pwl(0 0 10u {vdd})
 
 xbias vdd 0 isink ia ib bias_gen
 
-* OTA bias inputs
-vsensea ia diodea 0
-xdiodea diodea diodea 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vsenseb ib diodeb 0
-xdiodeb diodeb diodeb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* OTA A on ia, with its input pair at the CDS stage's common mode
+vsensea ia ia_ota 0
+vclamp0 vclamp0 0 0.6
+rclamp vclamp0 vclamp 100
+xota vclamp ota_inn ota_out ia_ota vdd 0 ota
+rfeedback ota_out ota_inn 1k
+cload ota_out 0 1p
+
+* OTA B on ib, inside the integrator core held in reset
+vsenseb ib ib_core 0
+vcm0 vcm0 0 0.6
+rcm vcm0 vcm 100
+vrefp0 vrefp0 0 0.8
+rrefp vrefp0 vrefp 100
+vrefn0 vrefn0 0 0.4
+rrefn vrefn0 vrefn 100
+rvcds vcm vcds 200
+ron vdd on 100
+roff off 0 100
+xcore vcds vrefp vrefn vcm ib_core core_inn vint vint on off
++ on off off on on off on off off on off on off on vdd 0 integrator_core
 
 * column sink with a pixel in reset on its line
 vsenses isink iref 0
@@ -30,26 +46,8 @@ tran 20n 100u uic
 let isink_ua = 1e6*i(vsenses)
 let ia_ua = 1e6*i(vsensea)
 let ib_ua = 1e6*i(vsenseb)
-let count = length(ia_ua)
-let sink_final = isink_ua[count - 1]
-let a_final = ia_ua[count - 1]
-let b_final = ib_ua[count - 1]
-
-* last time each current is outside 1 % of its final value
-let sink_error = abs(isink_ua/sink_final - 1)
-let a_error = abs(ia_ua/a_final - 1)
-let b_error = abs(ib_ua/b_final - 1)
-let worst = (sink_error + a_error + abs(sink_error - a_error))/2
-let worst = (worst + b_error + abs(worst - b_error))/2
-meas tran settled when worst=0.01 cross=last
-let settle_us = 1e6*settled - 10
-if settle_us lt 0
-  let settle_us = 0
-end
-
-echo "settle_us = $&settle_us"
-echo "isink_ua = $&sink_final"
-echo "ia_ua = $&a_final"
-echo "ib_ua = $&b_final"
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt isink_ua ia_ua ib_ua
 .endc
 .end

@@ -9,13 +9,9 @@ vvclamp vclamp_source 0 pwl(0 0.6 59u 0.6 59.1u {0.6+offset_mv/1000})
 vtest test_source 0 {vdd}
 
 * The second row is simulated only when an offset is asked for.
-.tran 10n {offset_mv == 0 ? 57.8u : 115.2u}
+.save v(clk) v(d) v(run) v(flip) v(valid) v(code_v) v(signature_v) v(vcds) v(vint) v(vcm) v(vclamp) v(az) v(sh)
+.tran 10n {offset_mv == 0 ? 57.8u : 115.2u} 0 {max_step}
 .control
-set num_threads=1
-* The XSPICE bridges make ngspice cut trtol to 1, which triples the time points
-* for no gain in accuracy here; 7 is its own default.
-set xtrtol=7
-option klu
 run
 set wr_singlescale
 set wr_vecnames

@@ -48,14 +48,15 @@ def flips(test, first=0):
     return [(cycle // FLIP_PERIOD + first) % 2 for cycle in range(CYCLES)]
 
 
-def modulate(inputs, flip=None, vref=VREF, start=-VREF, leak=0.0):
-    """Decisions of the first-order incremental modulator.
+def integrate(inputs, flip=None, vref=VREF, start=-VREF, leak=0.0):
+    """Decisions and integrator states of the first-order incremental modulator.
 
     inputs are the sampler's voltages (VCDS against the sampler reference) in
     each cycle. A high flip swaps the sampling phases, which negates that
     cycle's input. The integrator starts one feedback step below zero, so the
     final residue lies midway between thresholds. leak is the share of the
-    state lost per cycle through the OTA's finite gain.
+    state lost per cycle through the OTA's finite gain. states[k] is the state
+    on which decision k is taken, 257 of each.
     """
     inputs = list(inputs)
     if len(inputs) != CYCLES:
@@ -63,13 +64,20 @@ def modulate(inputs, flip=None, vref=VREF, start=-VREF, leak=0.0):
     flip = list(flip) if flip is not None else [0] * CYCLES
     if len(flip) != CYCLES:
         raise MeasureError(f"FLIP needs {CYCLES} levels, not {len(flip)}")
-    state, decisions = start, []
+    state, decisions, states = start, [], []
     for value, flipped in zip(inputs, flip):
         decision = int(state > 0)
         decisions.append(decision)
+        states.append(state)
         state = (1 - leak) * state + (-value if flipped else value) - vref * (2 * decision - 1)
     decisions.append(int(state > 0))
-    return decisions
+    states.append(state)
+    return decisions, states
+
+
+def modulate(inputs, flip=None, vref=VREF, start=-VREF, leak=0.0):
+    """Decisions of the first-order incremental modulator (see integrate)."""
+    return integrate(inputs, flip, vref, start, leak)[0]
 
 
 def ideal_code(delta_v):

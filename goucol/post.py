@@ -1,5 +1,6 @@
 """Figures of the conversion and test-mode benches, from the waveforms that their decks write."""
 
+import math
 import os
 import re
 import sys
@@ -79,22 +80,29 @@ def test_mode(folder):
     waves = Waveforms.read(folder / "test_mode.txt")
     level = _level(waves)
     runs, valids = _rows(waves, level)
-    signatures, residues = [], []
+    signatures, residues, offsets = [], [], []
     for run_rise, valid_rise in zip(runs[:2], valids[:2]):
         count, edges = _conversion(waves, run_rise, level, test=True)
         # VINT against VCM at the residue decision, ideally 100 mV from the threshold either way
-        residues.append((waves.at("vint", edges[-1] - 102e-9) - waves.at("vcm", edges[-1] - 102e-9)) * 1e3)
+        decided = edges[-1] - 102e-9
+        residues.append((waves.at("vint", decided) - waves.at("vcm", decided)) * 1e3)
+        offsets.append((waves.at("vclamp", decided) - waves.at("vcm", decided)) * 1e3)
         signature = _signed(_register(waves, valid_rise, "signature_v", 10), 10)
         if signature != measure.signature(count):
             raise MeasureError(f"the sequencer's SIGNATURE {signature} differs from {measure.signature(count)}, from {count} ones")
         signatures.append(signature)
     if len(signatures) == 1:
         return {"signature": signatures[0], "residue_mv": residues[0]}
+    offset = offsets[1] - offsets[0]
+    if abs(offset) < 1.0:
+        raise MeasureError(f"the second row carries {offset:.3f} mV of column offset, too little to judge its rejection")
     return {
         "signature": signatures[0],
         "residue_mv": residues[0],
         "signature_offset": signatures[1],
         "residue_offset_mv": residues[1],
+        "offset_mv": offset,
+        "residue_shift_per_mv": (residues[1] - residues[0]) / offset,
         "shift_counts": abs(signatures[1] - signatures[0]),
     }
 
@@ -135,6 +143,79 @@ def offset(folder):
         "modulator_mv": modulator * 1e3,
         "ones": sum(decisions[:count]),
     }
+
+
+def _printed(text):
+    """Scalars that ngspice printed as "name = value", the last of each name."""
+    values = {}
+    for line in text.split("\n"):
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            try:
+                values[words[0].lower()] = float(words[2])
+            except ValueError:
+                continue
+    return values
+
+
+def _log(folder):
+    log = folder / "run.log"
+    if not log.exists():
+        raise MeasureError(f"{log} is missing")
+    return log.read_text(errors="replace")
+
+
+def _worst_of(values, prefix, configurations):
+    missing = [name for name in configurations if f"{prefix}_{name}" not in values]
+    if missing:
+        raise MeasureError(f"the run printed no {prefix} for {', '.join(missing)}")
+    figures = [values[f"{prefix}_{name}"] for name in configurations]
+    if any(math.isnan(value) for value in figures):
+        raise MeasureError(f"{prefix} is not a number in every configuration: {figures}")
+    return min(figures)
+
+
+def loop(folder, configurations):
+    """Loop gain and phase margin of a feedback amplifier: the worst of its configurations."""
+    values = _printed(_log(folder))
+    return {
+        "gain_db": _worst_of(values, "gain", configurations),
+        "phase_margin_deg": _worst_of(values, "pm", configurations),
+    }
+
+
+RAMP_US = 10.0
+SETTLED = 0.01
+
+
+def startup(folder):
+    """Time after the supply ramp until every bias current stays within 1 % of its final value."""
+    waves = Waveforms.read(folder / "startup.txt")
+    figures, settle = {}, []
+    for name in ("isink", "ia", "ib"):
+        values = waves[f"{name}_ua"]
+        final = values[-1]
+        if not abs(final) > 1e-3:
+            raise MeasureError(f"{name} ends at {final:.4g} uA: the reference never started")
+        last = None
+        for index in range(len(values) - 1, 0, -1):
+            if abs(values[index - 1] / final - 1) > SETTLED:
+                last = index
+                break
+        if last is None:
+            when = waves.time[0]
+        else:
+            # where the error falls through the band, between the last point outside and the next
+            outside, inside = abs(values[last - 1] / final - 1), abs(values[last] / final - 1)
+            share = (outside - SETTLED) / (outside - inside) if outside != inside else 1.0
+            when = waves.time[last - 1] + share * (waves.time[last] - waves.time[last - 1])
+        if when > waves.time[-1] - 0.1 * (waves.time[-1] - waves.time[0]):
+            raise MeasureError(f"{name} was still moving in the last tenth of the run")
+        settle.append(max(when * 1e6 - RAMP_US, 0.0))
+        figures[f"{name}_ua"] = final
+        figures[f"{name}_settle_us"] = settle[-1]
+    figures["settle_us"] = max(settle)
+    return figures
 
 
 BOLTZMANN = 1.380649e-23
@@ -226,7 +307,15 @@ def noise(folder):
     return terms
 
 
-BENCHES = {"conversion": conversion, "test_mode": test_mode, "offset": offset, "noise": noise}
+BENCHES = {
+    "conversion": conversion,
+    "test_mode": test_mode,
+    "offset": offset,
+    "noise": noise,
+    "ota": lambda folder: loop(folder, ("p1", "p2", "rst")),
+    "cds": lambda folder: loop(folder, ("az", "amp")),
+    "startup": startup,
+}
 
 
 def main(argv):

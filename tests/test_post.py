@@ -1,77 +1,79 @@
+import itertools
+import math
+
 import pytest
 
 from goucol import measure, post
 from goucol.measure import MeasureError
 from goucol.waveform import Waveforms, sample_decisions
 
-PERIOD = 200e-9
-VDD = 1.8
-NAMES = ["clk", "d", "run", "flip", "valid", "code_v", "signature_v", "col", "fd", "vcds", "az", "sh", "vint", "vcm"]
+import synthetic
+
+VDD = synthetic.VDD
 
 
-def synthetic_row(decisions, flip, code, signature, delta=0.2503, rows=1, start_cycles=4):
-    """Waveforms of rows like the benches write: 1 ns points, controls changing 3 ns after rising edges."""
-    cycles_per_row = start_cycles + measure.DECISIONS + 2
-    total = rows * cycles_per_row + 2
-    lines = []
-    steps_per_cycle = 200
-    for index in range(total * steps_per_cycle):
-        time = index * 1e-9
-        cycle, inside = divmod(index, steps_per_cycle)
-        row, local = divmod(cycle, cycles_per_row)
-        settled = inside >= 3
-        effective = local if settled else local - 1
-        conversion = effective - start_cycles if row < rows else -1
-        row = min(row, rows - 1)
-        clk = VDD if inside < 100 else 0.0
-        run = VDD if 0 <= conversion < measure.CYCLES else 0.0
-        flip_level = VDD if 0 <= conversion < measure.CYCLES and flip[conversion] else 0.0
-        decision = VDD if 0 <= conversion < measure.DECISIONS and decisions[row][conversion] else 0.0
-        valid = VDD if conversion == measure.DECISIONS else 0.0
-        az = VDD if effective < 1 else 0.0
-        sh = VDD if effective < start_cycles - 1 else 0.0
-        col = 0.75 - (delta if effective >= 2 else 0.0)
-        values = [clk, decision, run, flip_level, valid, code[row], signature[row], col, 1.2, 0.6 + delta, az, sh, 0.5, 0.6]
-        lines.append(" ".join(f"{value:.9e}" for value in [time] + values))
-    return "time " + " ".join(f"v({name})" for name in NAMES) + "\n" + "\n".join(lines) + "\n"
+def write_test_mode_case(tmp_path):
+    data = synthetic.case("test_mode_two_rows.json")
+    flip = measure.flips(True)
+    inputs = [(-0.1 if level else 0.1) for level in flip]
+    traces = [synthetic.row_trace(inputs, flip, gain) for gain in data["gains"]]
+    signatures = [measure.signature(measure.ones(decisions)) % 1024 for decisions, _ in traces]
+    (tmp_path / "test_mode.txt").write_text(synthetic.rows(traces, flip, [0, 0], signatures, offsets=data["offsets_v"]))
+    return data["expected"]
 
 
 def test_conversion_figures(tmp_path):
-    delta = 0.2503
-    decisions = measure.modulate([delta - measure.VREF] * measure.CYCLES)
-    count = measure.ones(decisions)
-    (tmp_path / "conversion.txt").write_text(synthetic_row([decisions], [0] * 256, [measure.code(count)], [0], delta))
+    data = synthetic.case("conversion_half_scale.json")
+    trace = synthetic.row_trace([data["delta_v"] - measure.VREF] * measure.CYCLES)
+    code = measure.code(measure.ones(trace[0]))
+    (tmp_path / "conversion.txt").write_text(synthetic.rows([trace], [0] * 256, [code], [0], data["delta_v"]))
     figures = post.conversion(tmp_path)
-    assert figures["code"] == 160 and figures["ones"] == 160
-    assert figures["delta_mv"] == pytest.approx(250.3, abs=0.01)
-    assert figures["error_lsb"] == pytest.approx(abs(160 - 250.3 / 1.5625), abs=1e-3)
+    for name, value in data["expected"].items():
+        assert figures[name] == pytest.approx(value, abs=1e-3), name
 
 
 def test_conversion_register_must_agree_with_the_bitstream(tmp_path):
-    decisions = measure.modulate([0.05] * measure.CYCLES)
-    (tmp_path / "conversion.txt").write_text(synthetic_row([decisions], [0] * 256, [measure.code(measure.ones(decisions)) + 1], [0]))
+    trace = synthetic.row_trace([0.05] * measure.CYCLES)
+    (tmp_path / "conversion.txt").write_text(synthetic.rows([trace], [0] * 256, [measure.code(measure.ones(trace[0])) + 1], [0]))
     with pytest.raises(MeasureError, match="differs"):
         post.conversion(tmp_path)
 
 
 def test_test_mode_figures(tmp_path):
-    flip = measure.flips(True)
-    rows = []
-    for offset in (0.0, 0.02):
-        inputs = [offset + (-0.1 if level else 0.1) for level in flip]
-        rows.append(measure.modulate(inputs, flip))
-    signatures = [measure.signature(measure.ones(row)) % 1024 for row in rows]
-    (tmp_path / "test_mode.txt").write_text(synthetic_row(rows, flip, [0, 0], signatures, rows=2))
+    expected = write_test_mode_case(tmp_path)
     figures = post.test_mode(tmp_path)
-    assert figures["signature"] == figures["signature_offset"] == 127 and figures["shift_counts"] == 0
-    assert figures["residue_mv"] == pytest.approx(-100.0)
+    assert set(figures) == set(expected)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=1e-3), name
+
+
+def test_test_mode_shift_is_the_difference_of_the_two_rows(tmp_path):
+    write_test_mode_case(tmp_path)
+    figures = post.test_mode(tmp_path)
+    assert figures["shift_counts"] == abs(figures["signature_offset"] - figures["signature"]) > 0
+
+
+def test_test_mode_residue_is_taken_at_the_last_decision(tmp_path):
+    expected = write_test_mode_case(tmp_path)
+    figures = post.test_mode(tmp_path)
+    # the start state is one feedback step below zero, 100 mV of VINT below VCM
+    assert figures["residue_mv"] == pytest.approx(expected["residue_mv"], abs=1e-3) != pytest.approx(-100.0)
+
+
+def test_test_mode_needs_an_offset_in_the_second_row(tmp_path):
+    flip = measure.flips(True)
+    trace = synthetic.row_trace([(-0.1 if level else 0.1) for level in flip], flip)
+    signature = measure.signature(measure.ones(trace[0])) % 1024
+    (tmp_path / "test_mode.txt").write_text(synthetic.rows([trace, trace], flip, [0, 0], [signature, signature]))
+    with pytest.raises(MeasureError, match="too little"):
+        post.test_mode(tmp_path)
 
 
 def test_test_mode_needs_the_flip_pattern(tmp_path):
     wrong = measure.flips(True, first=1)
-    row = measure.modulate([0.1] * 256, wrong)
-    signature = measure.signature(measure.ones(row)) % 1024
-    (tmp_path / "test_mode.txt").write_text(synthetic_row([row, row], wrong, [0, 0], [signature, signature], rows=2))
+    trace = synthetic.row_trace([0.1] * 256, wrong)
+    signature = measure.signature(measure.ones(trace[0])) % 1024
+    (tmp_path / "test_mode.txt").write_text(synthetic.rows([trace, trace], wrong, [0, 0], [signature, signature], offsets=[0.0, 0.02]))
     with pytest.raises(MeasureError, match="FLIP"):
         post.test_mode(tmp_path)
 
@@ -170,46 +172,114 @@ def test_noise_rejects_unlikely_pixel_figures(tmp_path):
 
 # offset from the integrator steps
 
-def synthetic_offset(cds_offset, modulator_offset, cycles=20):
-    """Dark column, all decisions 0: each cycle moves VINT by (u + Vref)/2 + e/2, with u = VCDS - VREFP."""
-    vcds = 0.6 + cds_offset
-    lines = ["time v(clk) v(d) v(run) v(az) v(sh) v(col) v(vcds) v(vint) v(vclamp) v(vrefp) v(vcm) v(vrefn)"]
-    vint = 0.5
-    for index in range(cycles * 200):
-        cycle, inside = divmod(index, 200)
-        if inside == 100 and 10 <= cycle < 26:
-            vint += ((vcds - 0.8) + 0.2 + modulator_offset) / 2
-        az = VDD if cycle < 4 else 0.0
-        sh = VDD if cycle < 9 else 0.0
-        run = VDD if 10 <= cycle < 26 and inside >= 3 or cycle == 26 and inside < 3 else 0.0
-        clk = VDD if inside < 100 else 0.0
-        lines.append(f"{index * 1e-9:.9e} {clk} 0 {run} {az} {sh} 0.75 {vcds} {vint} 0.6 0.8 0.6 0.4")
-    return "\n".join(lines) + "\n"
-
-
-def test_offset_adds_the_cds_and_modulator_parts(tmp_path):
-    (tmp_path / "offset.txt").write_text(synthetic_offset(1.5e-3, -0.4e-3, cycles=30))
+@pytest.mark.parametrize("index", range(3))
+def test_offset_adds_the_cds_and_modulator_parts(tmp_path, index):
+    data = synthetic.case("offset_both_branches.json")["cases"][index]
+    (tmp_path / "offset.txt").write_text(synthetic.offset_run(data["cds_offset_v"], data["modulator_offset_v"], delta=data["delta_v"]))
     figures = post.offset(tmp_path)
-    assert figures["cds_mv"] == pytest.approx(1.5, abs=1e-6)
-    assert figures["modulator_mv"] == pytest.approx(-0.4, abs=1e-6)
-    assert figures["column_mv"] == pytest.approx(1.1, abs=1e-6)
-    assert figures["ones"] == 0
-
-
-def test_offset_sign_follows_the_input(tmp_path):
-    (tmp_path / "offset.txt").write_text(synthetic_offset(-2e-3, 0.7e-3, cycles=30))
-    figures = post.offset(tmp_path)
-    assert (figures["cds_mv"], figures["modulator_mv"]) == (pytest.approx(-2.0, abs=1e-6), pytest.approx(0.7, abs=1e-6))
+    for name, value in data["expected"].items():
+        assert figures[name] == pytest.approx(value, abs=1e-6), name
+    if data["delta_v"]:
+        assert 0 < figures["ones"] < 16
 
 
 def test_offset_needs_the_whole_run(tmp_path):
-    (tmp_path / "offset.txt").write_text(synthetic_offset(0.0, 0.0, cycles=20))
+    (tmp_path / "offset.txt").write_text(synthetic.offset_run(0.0, 0.0, cycles=20))
     with pytest.raises(MeasureError):
         post.offset(tmp_path)
 
 
 def test_test_mode_with_one_row_gives_the_signature_alone(tmp_path):
     flip = measure.flips(True)
-    row = measure.modulate([(-0.1 if level else 0.1) for level in flip], flip)
-    (tmp_path / "test_mode.txt").write_text(synthetic_row([row], flip, [0], [measure.signature(measure.ones(row)) % 1024]))
-    assert post.test_mode(tmp_path) == {"signature": 127, "residue_mv": pytest.approx(-100.0)}
+    trace = synthetic.row_trace([(-0.1 if level else 0.1) for level in flip], flip)
+    (tmp_path / "test_mode.txt").write_text(synthetic.rows([trace], flip, [0], [measure.signature(measure.ones(trace[0])) % 1024]))
+    assert post.test_mode(tmp_path) == {"signature": 127, "residue_mv": pytest.approx(100.0)}
+
+
+# worst of the loop configurations
+
+def loop_log(values, order):
+    data = synthetic.case("loop_figures.json")
+    lines = []
+    for index in order:
+        name = data["configurations"][index]
+        lines.append(f"gain_{name} = {values['gain'][index]:.6e}")
+        lines.append(f"pm_{name} = {values['pm'][index]:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
+def test_loop_takes_the_worst_configuration_in_any_order(tmp_path, order):
+    data = synthetic.case("loop_figures.json")
+    (tmp_path / "run.log").write_text(loop_log(data, order))
+    assert post.loop(tmp_path, data["configurations"]) == data["expected"]
+
+
+def test_loop_worst_follows_the_values_not_the_names(tmp_path):
+    data = synthetic.case("loop_figures.json")
+    swapped = {"gain": data["gain"][::-1], "pm": data["pm"][::-1]}
+    (tmp_path / "run.log").write_text(loop_log(swapped, range(3)))
+    assert post.loop(tmp_path, data["configurations"]) == data["expected"]
+
+
+@pytest.mark.parametrize("cut", ["pm_rst", "gain_p1"])
+def test_loop_fails_on_a_missing_configuration(tmp_path, cut):
+    data = synthetic.case("loop_figures.json")
+    text = "".join(line + "\n" for line in loop_log(data, range(3)).split("\n") if line and not line.startswith(cut))
+    (tmp_path / "run.log").write_text(text)
+    with pytest.raises(MeasureError, match=cut.split("_")[1]):
+        post.loop(tmp_path, data["configurations"])
+
+
+def test_loop_fails_on_nan_and_on_no_log(tmp_path):
+    data = synthetic.case("loop_figures.json")
+    with pytest.raises(MeasureError, match="missing"):
+        post.loop(tmp_path, data["configurations"])
+    (tmp_path / "run.log").write_text(loop_log(data, range(3)).replace("pm_p2 = 9.170000e+01", "pm_p2 = nan"))
+    with pytest.raises(MeasureError, match="not a number"):
+        post.loop(tmp_path, data["configurations"])
+
+
+# start-up time
+
+def startup_waves(currents, names):
+    lines = ["time isink_ua ia_ua ib_ua"]
+    for index in range(0, 5001):
+        time = index * 20e-9
+        values = []
+        for name in names:
+            shape = currents[name]
+            since = time * 1e6 - shape["t0_us"]
+            values.append(shape["final_ua"] * (1 - math.exp(-since / shape["tau_us"])) if since > 0 else 0.0)
+        lines.append(f"{time:.9e} " + " ".join(f"{value:.9e}" for value in values))
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("names", list(itertools.permutations(["isink", "ia", "ib"])))
+def test_startup_takes_the_slowest_current_in_any_order(tmp_path, names):
+    data = synthetic.case("startup_currents.json")
+    (tmp_path / "startup.txt").write_text(startup_waves(data["currents"], names))
+    figures = post.startup(tmp_path)
+    expected = {}
+    for column, name in zip(["isink", "ia", "ib"], names):
+        shape = data["currents"][name]
+        expected[column] = max(shape["t0_us"] + shape["tau_us"] * math.log(100) - data["ramp_us"], 0.0)
+        assert figures[f"{column}_settle_us"] == pytest.approx(expected[column], abs=0.02), column
+    assert figures["settle_us"] == pytest.approx(max(expected.values()), abs=0.02)
+    assert figures["settle_us"] == pytest.approx(9.0 + math.log(100) - 10.0, abs=0.02)
+
+
+def test_startup_fails_when_a_current_never_starts(tmp_path):
+    data = synthetic.case("startup_currents.json")
+    data["currents"]["ib"]["final_ua"] = 0.0
+    (tmp_path / "startup.txt").write_text(startup_waves(data["currents"], ["isink", "ia", "ib"]))
+    with pytest.raises(MeasureError, match="never started"):
+        post.startup(tmp_path)
+
+
+def test_startup_fails_when_a_current_is_still_moving(tmp_path):
+    data = synthetic.case("startup_currents.json")
+    data["currents"]["ia"]["tau_us"] = 40.0
+    (tmp_path / "startup.txt").write_text(startup_waves(data["currents"], ["isink", "ia", "ib"]))
+    with pytest.raises(MeasureError, match="still moving"):
+        post.startup(tmp_path)
