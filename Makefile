@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/goucol.toml
 LEVEL ?= 0.5
 
-.PHONY: all deps rtl gmid row tests test check clean
+.PHONY: all deps rtl gmid layout layout-png row tests test check clean
 
 all: rtl
 
@@ -19,6 +19,14 @@ rtl: build/rtl/sequencer_cosim.vvp
 build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+layout: build/deps.stamp
+	$(PYTHON) layout/integrator_core.py build/layout/integrator_core.gds
+
+# KLayout runs the same script to draw the picture
+layout-png: layout
+	klayout -zz -r layout/integrator_core.py -rd gds=build/layout/integrator_core.gds -rd png=build/layout/integrator_core.png
+	cp build/layout/integrator_core.png doc/integrator_core.png
 
 gmid: deps
 	$(PYTHON) tools/gmid.py build

@@ -1,0 +1,487 @@
+#!/usr/bin/env python3
+"""Draws integrator_core (OTA B and the switched-capacitor array) as one flat cell."""
+
+import os
+import sys
+from pathlib import Path
+from statistics import mean
+
+try:
+    import gdstk
+except ImportError:  # KLayout's own Python, which only draws the picture
+    gdstk = None
+
+# sky130A GDS layers (klayout/tech/sky130A.map)
+NWELL, DIFF, TAP, POLY, POLYRES = (64, 20), (65, 20), (65, 44), (66, 20), (66, 13)
+LICON, LI, MCON, M1, VIA1 = (66, 44), (67, 20), (67, 44), (68, 20), (68, 44)
+M2, VIA2, M3, VIA3, M4 = (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
+CAPM, NSDM, PSDM, LVTN, NPC, RPM = (89, 44), (93, 44), (94, 20), (125, 44), (95, 20), (86, 20)
+BOUNDARY, M3_TEXT = (235, 4), (70, 5)
+
+PORTS = ("vcds vrefp vrefn vcm ibias amp_inn amp_out vint int_rst test p1 p1_b p2 p2_b p1d p1d_b "
+         "sin sin_b sref sref_b dp dp_b dn dn_b vdd vss").split()
+
+# Devices as in spice/integrator_core.spice, one line each: model, total w, l, drawn fingers,
+# drain, gate, source, body. The fingers are parallel devices, which LVS adds up again.
+DEVICES = {
+    # OTA B (integrator_ota, inp = vcm, inn = amp_inn, out = amp_out)
+    "mb0": ("nfet_01v8", 2, 1, 2, "ibias", "ibias", "vss", "vss"),
+    "mb1": ("nfet_01v8", 1, 1, 1, "vbp1", "ibias", "vss", "vss"),
+    "mb3": ("nfet_01v8", 0.5, 1, 1, "vbp2", "ibias", "vss", "vss"),
+    "mb4": ("nfet_01v8", 0.5, 1, 1, "vbc", "ibias", "vss", "vss"),
+    "mp1": ("pfet_01v8_lvt", 5.64, 2, 1, "vbp1", "vbp1", "vdd", "vdd"),
+    "mp2": ("pfet_01v8_lvt", 2.82, 2, 1, "vbn2", "vbp1", "vdd", "vdd"),
+    "mnbs": ("nfet_01v8", 0.68, 1, 1, "vbn2", "vbn2", "nbt", "vss"),
+    "mnbt": ("nfet_01v8", 0.42, 10, 1, "nbt", "vbn2", "vss", "vss"),
+    "mpbt": ("pfet_01v8_lvt", 0.5, 6, 1, "pbt", "vbp2", "vdd", "vdd"),
+    "mpbs": ("pfet_01v8_lvt", 1.24, 1, 1, "vbp2", "vbp2", "pbt", "pbt"),
+    "m0": ("pfet_01v8_lvt", 75, 2, 10, "tail", "vbp1", "vdd", "vdd"),
+    "m1": ("pfet_01v8_lvt", 21.4, 0.5, 4, "pd_l", "vcm", "tail", "tail"),
+    "m2": ("pfet_01v8_lvt", 21.4, 0.5, 4, "pd_r", "amp_inn", "tail", "tail"),
+    "mbc": ("pfet_01v8_lvt", 2.82, 4, 1, "vbc", "vbc", "tail", "tail"),
+    "m11": ("pfet_01v8_lvt", 10.8, 0.35, 2, "fold_l", "vbc", "pd_l", "pd_l"),
+    "m12": ("pfet_01v8_lvt", 10.8, 0.35, 2, "fold_r", "vbc", "pd_r", "pd_r"),
+    "m7": ("pfet_01v8_lvt", 28.2, 2, 4, "src_l", "vbp1", "vdd", "vdd"),
+    "m8": ("pfet_01v8_lvt", 28.2, 2, 4, "src_r", "vbp1", "vdd", "vdd"),
+    "m9": ("pfet_01v8_lvt", 12.4, 1, 2, "mirror", "vbp2", "src_l", "src_l"),
+    "m10": ("pfet_01v8_lvt", 12.4, 1, 2, "amp_out", "vbp2", "src_r", "src_r"),
+    "m5": ("nfet_01v8", 5, 1, 1, "mirror", "vbn2", "fold_l", "vss"),
+    "m6": ("nfet_01v8", 5, 1, 1, "amp_out", "vbn2", "fold_r", "vss"),
+    "m3": ("nfet_01v8", 5, 1, 1, "fold_l", "mirror", "vss", "vss"),
+    "m4": ("nfet_01v8", 5, 1, 1, "fold_r", "mirror", "vss", "vss"),
+    # reset delay and local complements
+    "fb1n": ("nfet_01v8", 0.42, 0.15, 1, "int_fb_b", "rst_rc", "vss", "vss"),
+    "fb1p": ("pfet_01v8", 1, 0.15, 1, "int_fb_b", "rst_rc", "vdd", "vdd"),
+    "fb2n": ("nfet_01v8", 0.42, 0.15, 1, "int_fb", "int_fb_b", "vss", "vss"),
+    "fb2p": ("pfet_01v8", 1, 0.15, 1, "int_fb", "int_fb_b", "vdd", "vdd"),
+    "late1n": ("nfet_01v8", 0.42, 1, 1, "late_b", "int_fb", "vss", "vss"),
+    "late1p": ("pfet_01v8", 0.42, 1, 1, "late_b", "int_fb", "vdd", "vdd"),
+    "late2n": ("nfet_01v8", 0.42, 0.15, 1, "int_late", "late_b", "vss", "vss"),
+    "late2p": ("pfet_01v8", 1, 0.15, 1, "int_late", "late_b", "vdd", "vdd"),
+    "late3n": ("nfet_01v8", 0.42, 0.15, 1, "int_late_b", "int_late", "vss", "vss"),
+    "late3p": ("pfet_01v8", 1, 0.15, 1, "int_late_b", "int_late", "vdd", "vdd"),
+    "inv_testn": ("nfet_01v8", 0.42, 0.15, 1, "test_b", "test", "vss", "vss"),
+    "inv_testp": ("pfet_01v8", 1, 0.15, 1, "test_b", "test", "vdd", "vdd"),
+    # sampler reference select
+    "ssel_pn": ("nfet_01v8_lvt", 3.36, 0.5, 1, "vsref", "test_b", "vrefp", "vss"),
+    "ssel_pp": ("pfet_01v8_lvt", 6.72, 0.35, 2, "vsref", "test", "vrefp", "vdd"),
+    "ssel_mn": ("nfet_01v8_lvt", 3.36, 0.5, 1, "vsref", "test", "vcm", "vss"),
+    "ssel_mp": ("pfet_01v8_lvt", 6.72, 0.35, 2, "vsref", "test_b", "vcm", "vdd"),
+    # input plates of Cs and Cr
+    "ssinn": ("nfet_01v8_lvt", 1.68, 0.5, 1, "cs_in", "sin", "vcds", "vss"),
+    "ssinp": ("pfet_01v8_lvt", 3.36, 0.35, 1, "cs_in", "sin_b", "vcds", "vdd"),
+    "ssrefn": ("nfet_01v8_lvt", 1.68, 0.5, 1, "cs_in", "sref", "vsref", "vss"),
+    "ssrefp": ("pfet_01v8_lvt", 3.36, 0.35, 1, "cs_in", "sref_b", "vsref", "vdd"),
+    "scrmn": ("nfet_01v8_lvt", 1.68, 0.5, 1, "cr_in", "p1d", "vcm", "vss"),
+    "scrmp": ("pfet_01v8_lvt", 3.36, 0.35, 1, "cr_in", "p1d_b", "vcm", "vdd"),
+    "scrpn": ("nfet_01v8_lvt", 1.68, 0.5, 1, "cr_in", "dp", "vrefp", "vss"),
+    "scrpp": ("pfet_01v8_lvt", 3.36, 0.35, 1, "cr_in", "dp_b", "vrefp", "vdd"),
+    "scrnn": ("nfet_01v8_lvt", 1.68, 0.5, 1, "cr_in", "dn", "vrefn", "vss"),
+    "scrnp": ("pfet_01v8_lvt", 3.36, 0.35, 1, "cr_in", "dn_b", "vrefn", "vdd"),
+    # amplifier-side plates
+    "s1cs": ("nfet_01v8_lvt", 0.42, 0.5, 1, "cs_amp", "p1", "vcm", "vss"),
+    "s2cs": ("nfet_01v8_lvt", 0.42, 0.5, 1, "cs_amp", "p2", "sum", "vss"),
+    "s1cr": ("nfet_01v8_lvt", 0.42, 0.5, 1, "cr_amp", "p1", "vcm", "vss"),
+    "s2cr": ("nfet_01v8_lvt", 0.42, 0.5, 1, "cr_amp", "p2", "sum", "vss"),
+    # reset and Cint switches
+    "srst_fb": ("nfet_01v8_lvt", 0.84, 0.5, 1, "vint", "int_fb", "amp_inn", "vss"),
+    "drst_fb": ("nfet_01v8_lvt", 0.42, 0.56, 1, "amp_inn", "int_fb_b", "amp_inn", "vss"),
+    "srst_sum": ("nfet_01v8_lvt", 0.84, 0.5, 1, "sum", "int_late", "vcm", "vss"),
+    "drst_sum": ("nfet_01v8_lvt", 0.42, 0.5, 1, "sum", "int_late_b", "sum", "vss"),
+    "srst_c1": ("nfet_01v8_lvt", 0.84, 0.5, 1, "ci1_out", "int_late", "vcm", "vss"),
+    "srst_c2": ("nfet_01v8_lvt", 0.84, 0.5, 1, "ci2_out", "int_late", "vrefn", "vss"),
+    "sint1n": ("nfet_01v8_lvt", 1.68, 0.5, 1, "ci1_out", "int_late_b", "vint", "vss"),
+    "sint1p": ("pfet_01v8_lvt", 3.36, 0.35, 1, "ci1_out", "int_late", "vint", "vdd"),
+    "sint2n": ("nfet_01v8_lvt", 1.68, 0.5, 1, "ci2_out", "int_late_b", "vint", "vss"),
+    "sint2p": ("pfet_01v8_lvt", 3.36, 0.35, 1, "ci2_out", "int_late", "vint", "vdd"),
+}
+
+# Rows from the bottom up. The input pair is drawn as one strip (see pair_strip).
+ROWS = [
+    ["mnbt", "mnbs", "mb0", "mb1", "mb3", "mb4", "m3", "m5", "m6", "m4"],
+    ["m9", "m11", "pair", "mbc", "m12", "m10", "mpbs"],
+    ["mpbt", "mp2", "mp1", "m7", "m0", "m8"],
+    ["inv_testp", "fb1p", "fb2p", "late1p", "late2p", "late3p", "ssel_pp", "ssel_mp", "ssinp", "ssrefp",
+     "scrmp", "scrpp", "scrnp", "sint1p", "sint2p"],
+    ["inv_testn", "fb1n", "fb2n", "late1n", "late2n", "late3n", "ssel_pn", "ssel_mn", "ssinn", "ssrefn",
+     "srst_fb", "drst_fb", "s1cs", "s2cs", "srst_sum", "drst_sum", "s2cr", "s1cr", "srst_c1", "srst_c2",
+     "sint1n", "sint2n", "scrmn", "scrpn", "scrnn"],
+]
+
+# MIM units of 200 fF in a 2 x 3 block inside a ring of dummies, point-symmetric about its centre:
+# (name, top plate, bottom plate)
+UNIT = 9.85
+ARRAY = [[("cs", "cs_amp", "cs_in"), ("cint1", "sum", "ci1_out"), ("cos_0", "amp_inn", "sum")],
+         [("cos_1", "amp_inn", "sum"), ("cint2", "sum", "ci2_out"), ("cr", "cr_amp", "cr_in")]]
+LOAD_CAP = (4.32, "vint", "vss")
+DELAY_CAP = (12, "rst_rc", "vss")
+DELAY_RES = (0.35, 200, 8, "int_rst", "rst_rc")  # width, length, straight segments in series, ends
+
+SD = 0.36  # source and drain strips between gates
+PITCH = 0.6  # routing tracks
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Drawing:
+    """Shapes and the wire ends ("terminals") that the channels between rows pick up."""
+
+    def __init__(self):
+        self.cell = gdstk.Cell("integrator_core")
+        self.terminals = []  # (net, x, y, "up" or "down", layer, width)
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                                      (snap(max(x0, x1)), snap(max(y0, y1))), layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, side):
+        self.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+    def terminal(self, net, x, y, way, layer=M1, width=0.26):
+        self.terminals.append((net, snap(x), snap(y), way, layer, width))
+
+    def label(self, net, x, y):
+        self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=M3_TEXT[0], texttype=M3_TEXT[1]))
+
+
+def spread(low, high, side, pitch):
+    """Centres of as many cuts of one side as fit between low and high."""
+    count = max(1, int((high - low - side) / pitch + 1e-9) + 1)
+    start = (low + high) / 2 - (count - 1) * pitch / 2
+    return [start + n * pitch for n in range(count)]
+
+
+def contact_column(d, x, y0, y1):
+    """licon, li1 and mcon up a source, drain or tap strip; returns the lowest point for metal 1."""
+    for y in spread(y0 + 0.12, y1 - 0.12, 0.17, 0.34):
+        d.square(LICON, x, y, 0.17)
+    d.box(LI, x - 0.085, y0 + 0.03, x + 0.085, y1 - 0.03)
+    cuts = spread(y0 + 0.12, y1 - 0.12, 0.17, 0.36)
+    for y in cuts:
+        d.square(MCON, x, y, 0.17)
+    return cuts[0] - 0.145
+
+
+def poly_contact(d, x, y):
+    d.square(LICON, x, y, 0.17)
+    d.square(NPC, x, y, 0.37)
+    d.square(LI, x, y, 0.33)
+    d.square(MCON, x, y, 0.17)
+    d.square(M1, x, y, 0.29)
+
+
+def mos(d, x, y, model, length, height, drains, gates, body):
+    """One diffusion strip with its gates, gate contacts below and a body tap at its right end.
+
+    drains lists the nets of the source and drain strips from the left, gates the net of each
+    finger. Neighbouring fingers of one gate net share a poly bar and one contact. Returns the
+    right edge."""
+    p = model.startswith("pfet")
+    edges, columns, cx = [], [], x
+    for n in range(len(gates) + 1):
+        columns.append(cx + SD / 2)
+        if n < len(gates):
+            edges.append(cx + SD)
+            cx += SD + length
+    right = cx + SD
+    d.box(DIFF, x, y, right, y + height)
+    d.box(PSDM if p else NSDM, x - 0.125, y - 0.125, right + 0.125, y + height + 0.125)
+    if model.endswith("lvt"):
+        d.box(LVTN, x - 0.18, y - 0.18, right + 0.18, y + height + 0.18)
+
+    # fingers and their gate contacts
+    for left in edges:
+        d.box(POLY, left, y - 0.3, left + length, y + height + 0.15)
+    first = 0
+    while first < len(gates):
+        last = first
+        while last + 1 < len(gates) and gates[last + 1] == gates[first]:
+            last += 1
+        x0, x1 = edges[first], edges[last] + length
+        middle = (x0 + x1) / 2
+        d.box(POLY, min(x0, middle - 0.225), y - 0.75, max(x1, middle + 0.225), y - 0.3)
+        poly_contact(d, middle, y - 0.525)
+        d.terminal(gates[first], middle, y - 0.38, "down", width=0.29)
+        first = last + 1
+
+    # source and drain strips
+    for column, net in zip(columns, drains):
+        d.terminal(net, column, contact_column(d, column, y, y + height), "up")
+
+    # body tap
+    tap = right + 0.3
+    top = y + max(height, 0.42)
+    d.box(TAP, tap, y, tap + 0.41, top)
+    d.box(NSDM if p else PSDM, tap - 0.125, y - 0.125, tap + 0.535, top + 0.125)
+    d.terminal(body, tap + 0.205, contact_column(d, tap + 0.205, y, top), "up")
+    if p:
+        d.box(NWELL, x - 0.25, y - 0.25, tap + 0.66, top + 0.25)
+    return tap + 0.41
+
+
+def device_strip(name):
+    """(model, l, finger height, strip nets, gate nets, body) of one table entry."""
+    model, width, length, fingers, drain, gate, source, body = DEVICES[name]
+    height = snap(width / fingers)
+    drains = [source if n % 2 == 0 else drain for n in range(fingers + 1)]
+    return model, length, height, drains, [gate] * fingers, body
+
+
+def pair_strip(fingers):
+    """m1 and m2 in common centroid, A A B B ... B B A A, with a dummy at each end.
+
+    fingers per side must be even; the dummies have every terminal on the tail."""
+    model, width, length, _, drain_a, gate_a, tail, body = DEVICES["m1"]
+    drain_b, gate_b = DEVICES["m2"][4], DEVICES["m2"][5]
+    quarter = fingers // 2
+    gates = [tail] + [gate_a] * quarter + [gate_b] * fingers + [gate_a] * quarter + [tail]
+    drains = [tail]
+    for gate in gates:
+        after = {gate_a: drain_a, gate_b: drain_b, tail: tail}[gate]
+        drains.append(after if drains[-1] == tail else tail)
+    return model, length, snap(width / fingers), drains, gates, body
+
+
+def strip_of(name):
+    return pair_strip(DEVICES["m1"][3]) if name == "pair" else device_strip(name)
+
+
+def row_height(names):
+    return max(max(strip_of(name)[2], 0.42) for name in names) + 0.2
+
+
+def draw_row(d, names, y):
+    x, previous = 0, None
+    for name in names:
+        model, length, height, drains, gates, body = strip_of(name)
+        height = max(height, 0.42)
+        # wells of different nets stay 1.27 apart, and one net's wells are joined
+        if previous and model.startswith("pfet") and body == previous[0]:
+            d.box(NWELL, x, y - 0.25, x + 0.7, y + min(height, previous[1]) + 0.25)
+        if previous:
+            x += 1.9 if model.startswith("pfet") and body != previous[0] else 0.7
+        x = mos(d, x, y, model, length, height, drains, gates, body)
+        previous = body, height
+    return x
+
+
+def mim(d, x, y, side):
+    """A cap_mim_m3_1 square with its corner at x, y: bottom plate on metal 3, top plate on metal 4."""
+    d.box(CAPM, x, y, x + side, y + side)
+    d.box(M3, x - 0.14, y - 0.14, x + side + 0.14, y + side + 0.14)
+    d.box(M4, x, y, x + side, y + side)
+    for cx in spread(x + 0.3, x + side - 0.3, 0.2, 0.8):
+        for cy in spread(y + 0.3, y + side - 0.3, 0.2, 0.8):
+            d.square(VIA3, cx, cy, 0.2)
+
+
+def lanes(d, x, y, side, top, bottom, lane_x, top_x):
+    """Metal 3 lanes down from a capacitor on its right: the bottom plate by a metal 3 tab, the top
+    plate by a metal 4 tab and via 3."""
+    middle = y + side / 2
+    d.box(M3, x + side, middle - 1.5, lane_x + 0.2, middle - 0.5)
+    d.terminal(bottom, lane_x, middle - 0.5, "down", M3, 0.4)
+    d.box(M4, x + side - 0.5, middle + 0.5, top_x + 0.3, middle + 1.5)
+    d.square(VIA3, top_x, middle + 1.0, 0.2)
+    d.terminal(top, top_x, middle + 1.5, "down", M3, 0.4)
+
+
+def draw_array(d, x, y):
+    """The unit array and its dummy ring; returns the right edge."""
+    plate, clear, lane_gap = UNIT + 0.28, 1.3, 1.3 + 3.2 + 1.3
+    columns = [x + 1.5]
+    columns.append(columns[0] + plate + 1.5)
+    for _ in range(3):
+        columns.append(columns[-1] + plate + lane_gap)
+    rows = [y + 3.0 + n * (plate + 1.5) for n in range(4)]  # bottom up
+    frame_left, frame_right = columns[0] - 1.5 - 0.6, columns[4] + plate + 1.5
+    frame_top, bar = rows[3] + plate + 1.5, y + 0.5
+
+    # dummy ring, both plates on vss
+    for c, px in enumerate(columns):
+        for r, py in enumerate(rows):
+            if 1 <= c <= 3 and 1 <= r <= 2:
+                continue
+            mim(d, px + 0.14, py + 0.14, UNIT)
+            cx, cy = px + plate / 2, py + plate / 2
+            if c == 0:
+                tab = (frame_left, cy - 0.5, px, cy + 0.5)
+                via = (px - 0.75, cy)
+            elif c == 4:
+                tab = (px + plate, cy - 0.5, frame_right + 0.6, cy + 0.5)
+                via = (px + plate + 0.75, cy)
+            elif r == 3:
+                tab = (cx - 0.5, py + plate, cx + 0.5, frame_top + 0.6)
+                via = (cx, py + plate + 0.75)
+            else:
+                tab = (cx - 0.5, bar, cx + 0.5, py)
+                via = (cx, py - 0.75)
+                d.square(VIA2, cx, bar + 0.25, 0.2)
+            d.box(M3, *tab)
+            d.square(VIA3, *via, 0.2)
+            d.box(M4, min(via[0] - 0.3, px + 0.14), min(via[1] - 0.3, cy - 0.3),
+                  max(via[0] + 0.3, px + plate - 0.14), max(via[1] + 0.3, cy + 0.3))
+    d.box(M3, frame_left, bar, frame_left + 0.6, frame_top + 0.6)
+    d.box(M3, frame_right, bar, frame_right + 0.6, frame_top + 0.6)
+    d.box(M3, frame_left, frame_top, frame_right + 0.6, frame_top + 0.6)
+    d.box(M2, frame_left, bar, frame_right + 0.6, bar + 0.5)
+    for fx in (frame_left, frame_right):
+        d.square(VIA2, fx + 0.3, bar + 0.25, 0.2)
+    d.terminal("vss", frame_left + 0.3, bar, "down", M3, 0.6)
+
+    # active units, lanes in the gap to their right: lower row nearer the plate
+    for r, units in enumerate(ARRAY):
+        py = rows[2 - r]
+        for c, (_, top, bottom) in enumerate(units):
+            px = columns[c + 1]
+            mim(d, px + 0.14, py + 0.14, UNIT)
+            first = px + plate + clear + 0.2 + (1.6 if r == 0 else 0)
+            lanes(d, px, py, plate, top, bottom, first, first + 0.8)
+    return frame_right + 0.6
+
+
+def draw_resistor(d, x, y):
+    """res_high_po in straight segments joined by li1 at alternate ends; both ends at the bottom."""
+    width, length, segments, start, end = DELAY_RES
+    body = snap(length / segments)
+    head, pitch = 2.08, 1.2
+    top = y + 2 * head + body
+    for n in range(segments):
+        sx = x + n * pitch
+        d.box(POLY, sx, y, sx + width, top)
+        d.box(POLYRES, sx, y + head, sx + width, top - head)
+        for hy in (y, top - head):
+            d.box(LICON, sx + (width - 0.19) / 2, hy + 0.08, sx + (width + 0.19) / 2, hy + head)
+            d.box(LI, sx, hy, sx + width, hy + head + 0.08)
+        if n + 1 < segments:
+            hy = y if n % 2 else top - head
+            d.box(LI, sx, hy, sx + pitch + width, hy + head + 0.08)
+    right = x + (segments - 1) * pitch + width
+    for layer, grow in ((RPM, 0.3), (PSDM, 0.25), (NPC, 0.2)):
+        d.box(layer, x - grow, y - grow, right + grow, top + grow)
+    for sx, net in ((x, start), (right - width, end)):
+        cuts = spread(y + 0.08, y + head, 0.17, 0.36)
+        for cy in cuts:
+            d.square(MCON, sx + width / 2, cy, 0.17)
+        d.box(M1, sx + width / 2 - 0.13, cuts[0] - 0.145, sx + width / 2 + 0.13, cuts[-1] + 0.145)
+        d.terminal(net, sx + width / 2, cuts[-1] + 0.145, "down")
+    return right + 0.3
+
+
+def draw_passives(d, y):
+    """Delay resistor, the two single capacitors and the array, side by side."""
+    x = draw_resistor(d, 0.5, y + 1.5) + 3.0
+    for side, top, bottom in (DELAY_CAP, LOAD_CAP):
+        mim(d, x + 0.14, y + 3.0 + 0.14, side)
+        lanes(d, x, y + 3.0, side + 0.28, top, bottom, x + side + 0.28 + 1.5, x + side + 0.28 + 2.3)
+        x += side + 0.28 + 1.5 + 0.8 + 3.0
+    return draw_array(d, x, y)
+
+
+def main(out):
+    d = Drawing()
+
+    # rows and the channels below each of them
+    lower = [set()] + [{n for name in row for n in strip_of(name)[3] + [strip_of(name)[5]]} for row in ROWS]
+    upper = [{n for name in row for n in strip_of(name)[4]} for row in ROWS]
+    upper.append({*DELAY_CAP[1:], *LOAD_CAP[1:], *DELAY_RES[3:], "vss"} | {n for units in ARRAY for u in units for n in u[1:]})
+    tracks, y = {}, 0.0
+    row_bottoms = []
+    for k in range(len(ROWS) + 1):
+        y += 0.8
+        for band, nets in (("low", lower[k]), ("up", upper[k])):
+            for net in sorted(nets):
+                tracks[k, band, net] = snap(y)
+                y += PITCH
+            y += 0.6
+        y += 0.2
+        row_bottoms.append(snap(y))
+        if k < len(ROWS):
+            y += 0.75 + row_height(ROWS[k]) + 0.2
+
+    right = 0
+    for k, row in enumerate(ROWS):
+        right = max(right, draw_row(d, row, row_bottoms[k] + 0.75))
+    right = max(right, draw_passives(d, row_bottoms[-1]))
+    top = max(p.bounding_box()[1][1] for p in d.cell.polygons)
+
+    # the channel that each terminal drops into
+    def channel(terminal):
+        _, __, ty, way, ___, ____ = terminal
+        if way == "up":
+            return max(k for k in range(len(row_bottoms)) if row_bottoms[k] - 1 < ty) + 1, "low"
+        return max(k for k in range(len(row_bottoms)) if row_bottoms[k] - 1 < ty), "up"
+
+    wires = {}
+    for terminal in d.terminals:
+        wires.setdefault((*channel(terminal), terminal[0]), []).append(terminal)
+
+    # supply rings, vdd outside vss
+    ring = {"vss": (-4.0, right + 2.0, top + 2.0), "vdd": (-7.0, right + 5.0, top + 5.0)}
+    for net, (x0, x1, y1) in ring.items():
+        y0 = x0
+        for box in ((x0, y0, x0 + 2, y1), (x1, y0, x1 + 2, y1), (x0, y0, x1 + 2, y0 + 2), (x0, y1 - 2, x1 + 2, y1)):
+            d.box(M3, *box)
+        d.label(net, x0 + 1, (y0 + y1) / 2)
+
+    # one vertical metal 3 spine per net, where its tracks and the lanes leave room
+    taken = [(t[1], tracks[(*channel(t), t[0])], top) for t in d.terminals if t[4] == M3]
+    spines = {}
+    nets = {net for (_, __, net) in wires} | set(PORTS)
+    for net in sorted(nets - {"vdd", "vss"}, key=lambda n: (-len([w for w in wires if w[2] == n]), n)):
+        ys = [tracks[key[:2] + (net,)] for key in wires if key[2] == net] or [tracks[len(ROWS), "low", next(iter(lower[-1]))]]
+        xs = [t[1] for key, ts in wires.items() if key[2] == net for t in ts] or [right / 2]
+        y0, want = min(ys) - 0.2, mean(xs)
+        y1 = max(max(ys) + 0.2, y0 + 1.0)
+        slots = sorted((snap(1.0 + 0.8 * n) for n in range(int((right - 2) / 0.8))), key=lambda s: abs(s - want))
+        for slot in slots:
+            if all(abs(slot - x) >= 0.8 or y0 > b + 0.6 or y1 < a - 0.6
+                   for x, a, b in [(x, a, b) for x, a, b in taken]):
+                break
+        taken.append((slot, y0, y1))
+        spines[net] = slot
+        d.box(M3, slot - 0.2, y0, slot + 0.2, y1)
+        if net in PORTS:
+            d.label(net, slot, y0 + 0.2)
+
+    # tracks, with a via where each terminal lands and where the spine or ring crosses
+    for (k, band, net), ends in wires.items():
+        ty = tracks[k, band, net]
+        reach = ring[net][0] + 1 if net == "vdd" else ring[net][1] + 1 if net == "vss" else spines[net]
+        xs = [t[1] for t in ends] + [reach]
+        d.box(M2, min(xs) - 0.3, ty - 0.17, max(xs) + 0.3, ty + 0.17)
+        d.square(VIA2, reach, ty, 0.2)
+        for net_, x, y, way, layer, width in ends:
+            end = ty + 0.17 if way == "up" else ty - 0.2 if layer == M3 else ty - 0.17
+            d.box(layer, x - width / 2, y, x + width / 2, end)
+            d.square(VIA1 if layer == M1 else VIA2, x, ty, 0.15 if layer == M1 else 0.2)
+
+    d.box(BOUNDARY, -7.0, -7.0, right + 7.0, top + 5.0)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(d.cell)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out)
+    box = d.cell.bounding_box()
+    print(f"{out}: {box[1][0] - box[0][0]:.2f} x {box[1][1] - box[0][1]:.2f} um")
+
+
+def picture(gds, png):
+    import pya
+
+    view = pya.LayoutView()
+    view.load_layout(gds, 0)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.zoom_fit()
+    view.save_image(png, 560, 760)
+
+
+# klayout -zz -r this_file -rd gds=... -rd png=... draws the picture instead
+if "png" in globals():
+    picture(globals()["gds"], globals()["png"])
+elif __name__ == "__main__":
+    main(Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/integrator_core.gds"))
