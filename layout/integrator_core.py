@@ -96,17 +96,19 @@ DEVICES = {
     "sint2p": ("pfet_01v8_lvt", 3.36, 0.35, 1, "ci2_out", "int_late", "vint", "vdd"),
 }
 
-# Rows from the bottom up. The input pair is drawn as one strip (see pair_strip).
+# Rows above the capacitor array, bottom up. A flipped row has its gates on top, so that its sources
+# and drains face the row below (the switch rows face the array). "pair" is the input pair strip.
 ROWS = [
-    ["mnbt", "mnbs", "mb0", "mb1", "mb3", "mb4", "m3", "m5", "m6", "m4"],
-    ["m9", "m11", "pair", "mbc", "m12", "m10", "mpbs"],
-    ["mpbt", "mp2", "mp1", "m7", "m0", "m8"],
-    ["inv_testp", "fb1p", "fb2p", "late1p", "late2p", "late3p", "ssel_pp", "ssel_mp", "ssinp", "ssrefp",
-     "scrmp", "scrpp", "scrnp", "sint1p", "sint2p"],
-    ["inv_testn", "fb1n", "fb2n", "late1n", "late2n", "late3n", "ssel_pn", "ssel_mn", "ssinn", "ssrefn",
-     "srst_fb", "drst_fb", "s1cs", "s2cs", "srst_sum", "drst_sum", "s2cr", "s1cr", "srst_c1", "srst_c2",
-     "sint1n", "sint2n", "scrmn", "scrpn", "scrnn"],
+    (True, ["inv_testn", "fb1n", "fb2n", "late1n", "late2n", "late3n", "ssel_pn", "ssel_mn", "ssinn", "ssrefn",
+            "s1cs", "s2cs", "srst_sum", "drst_sum", "s2cr", "s1cr",
+            "srst_fb", "drst_fb", "srst_c1", "srst_c2", "sint1n", "sint2n", "scrmn", "scrpn", "scrnn"]),
+    (True, ["inv_testp", "fb1p", "fb2p", "late1p", "late2p", "late3p", "ssel_pp", "ssel_mp", "ssinp", "ssrefp",
+            "sint1p", "sint2p", "scrmp", "scrpp", "scrnp"]),
+    (False, ["mpbs", "m9", "m11", "pair", "m12", "m10", "mbc"]),
+    (False, ["mnbt", "mnbs", "mb0", "mb1", "mb3", "mb4", "m3", "m5", "m6", "m4"]),
+    (False, ["mpbt", "mp2", "mp1", "m7", "m0", "m8"]),
 ]
+PASSIVES_ROW = 1  # the delay resistor and the single capacitors stand right of this row and above
 
 # MIM units of 200 fF in a 2 x 3 block inside a ring of dummies, point-symmetric about its centre:
 # (name, top plate, bottom plate)
@@ -127,24 +129,51 @@ def snap(value):
 
 
 class Drawing:
-    """Shapes and the wire ends ("terminals") that the channels between rows pick up."""
+    """Boxes and the wire ends ("terminals") that the routing channels between rows pick up."""
 
     def __init__(self):
-        self.cell = gdstk.Cell("integrator_core")
-        self.terminals = []  # (net, x, y, "up" or "down", layer, width)
+        self.boxes, self.terminals, self.labels = [], [], []
 
     def box(self, layer, x0, y0, x1, y1):
-        self.cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
-                                      (snap(max(x0, x1)), snap(max(y0, y1))), layer=layer[0], datatype=layer[1]))
+        self.boxes.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
     def square(self, layer, x, y, side):
         self.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 
     def terminal(self, net, x, y, way, layer=M1, width=0.26):
-        self.terminals.append((net, snap(x), snap(y), way, layer, width))
+        """A wire end to be run up or down to its net's track in the next channel."""
+        self.terminals.append((net, x, y, way, layer, width))
 
     def label(self, net, x, y):
-        self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=M3_TEXT[0], texttype=M3_TEXT[1]))
+        self.labels.append((net, x, y))
+
+    def bottom(self):
+        return min(box[2] for box in self.boxes)
+
+    def top(self):
+        return max(box[4] for box in self.boxes)
+
+    def right(self):
+        return max(box[3] for box in self.boxes)
+
+    def flip(self):
+        """Mirror top to bottom in place; terminals turn round with the shapes."""
+        axis = self.bottom() + self.top()
+        self.boxes = [(layer, x0, axis - y1, x1, axis - y0) for layer, x0, y0, x1, y1 in self.boxes]
+        self.terminals = [(net, x, axis - y, {"up": "down", "down": "up"}[way], layer, width)
+                          for net, x, y, way, layer, width in self.terminals]
+
+    def add(self, part, dx, dy):
+        self.boxes += [(layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy) for layer, x0, y0, x1, y1 in part.boxes]
+        return [(net, x + dx, y + dy, way, layer, width) for net, x, y, way, layer, width in part.terminals]
+
+    def cell(self, name):
+        cell = gdstk.Cell(name)
+        for layer, x0, y0, x1, y1 in self.boxes:
+            cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
+        for net, x, y in self.labels:
+            cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=M3_TEXT[0], texttype=M3_TEXT[1]))
+        return cell
 
 
 def spread(low, high, side, pitch):
@@ -371,76 +400,85 @@ def draw_resistor(d, x, y):
     return right + 0.3
 
 
-def draw_passives(d, y):
-    """Delay resistor, the two single capacitors and the array, side by side."""
-    x = draw_resistor(d, 0.5, y + 1.5) + 3.0
+def draw_passives(d):
+    """Delay resistor and the two single capacitors side by side, wired down from their lower edge."""
+    x = draw_resistor(d, 0, 0) + 3.0
     for side, top, bottom in (DELAY_CAP, LOAD_CAP):
-        mim(d, x + 0.14, y + 3.0 + 0.14, side)
-        lanes(d, x, y + 3.0, side + 0.28, top, bottom, x + side + 0.28 + 1.5, x + side + 0.28 + 2.3)
+        mim(d, x + 0.14, 1.0 + 0.14, side)
+        lanes(d, x, 1.0, side + 0.28, top, bottom, x + side + 0.28 + 1.5, x + side + 0.28 + 2.3)
         x += side + 0.28 + 1.5 + 0.8 + 3.0
-    return draw_array(d, x, y)
 
 
 def main(out):
-    d = Drawing()
+    # the array (wired upwards), then the rows, each drawn on its own
+    array = Drawing()
+    draw_array(array, 0, 0)
+    array.flip()
+    blocks = [array]
+    for flipped, names in ROWS:
+        row = Drawing()
+        draw_row(row, names, 0.75)
+        if flipped:
+            row.flip()
+        blocks.append(row)
+    passives = Drawing()
+    draw_passives(passives)
+    beside = PASSIVES_ROW + 1
 
-    # rows and the channels below each of them
-    lower = [set()] + [{n for name in row for n in strip_of(name)[3] + [strip_of(name)[5]]} for row in ROWS]
-    upper = [{n for name in row for n in strip_of(name)[4]} for row in ROWS]
-    upper.append({*DELAY_CAP[1:], *LOAD_CAP[1:], *DELAY_RES[3:], "vss"} | {n for units in ARRAY for u in units for n in u[1:]})
-    tracks, y = {}, 0.0
-    row_bottoms = []
-    for k in range(len(ROWS) + 1):
-        y += 0.8
-        for band, nets in (("low", lower[k]), ("up", upper[k])):
-            for net in sorted(nets):
-                tracks[k, band, net] = snap(y)
-                y += PITCH
-            y += 0.6
-        y += 0.2
-        row_bottoms.append(snap(y))
-        if k < len(ROWS):
-            y += 0.75 + row_height(ROWS[k]) + 0.2
+    # channel k lies between blocks k - 1 and k: a lower band of tracks for the wires coming up from
+    # below and an upper band for those coming down
+    def band(block, way):
+        return (block + 1, "low") if way == "up" else (block, "up")
 
-    right = 0
-    for k, row in enumerate(ROWS):
-        right = max(right, draw_row(d, row, row_bottoms[k] + 0.75))
-    right = max(right, draw_passives(d, row_bottoms[-1]))
-    top = max(p.bounding_box()[1][1] for p in d.cell.polygons)
+    nets = {}
+    for number, block in enumerate(blocks):
+        for terminal in block.terminals:
+            nets.setdefault(band(number, terminal[3]), set()).add(terminal[0])
+    for terminal in passives.terminals:
+        nets.setdefault((beside, "up"), set()).add(terminal[0])
+    d, wires, tracks, bottoms, y = Drawing(), [], {}, [], 0.0
+    for k in range(len(blocks) + 1):
+        if k:
+            y += 0.8
+            for half in ("low", "up"):
+                for net in sorted(nets.get((k, half), ())):
+                    tracks[k, half, net] = y
+                    y += PITCH
+                y += 0.6
+            y += 0.2
+        if k < len(blocks):
+            bottoms.append(y)
+            placed = d.add(blocks[k], 0, y - blocks[k].bottom())
+            wires += [(band(k, terminal[3]), terminal) for terminal in placed]
+            y += blocks[k].top() - blocks[k].bottom()
+    limit = max(block.right() for block in blocks[beside:]) + 2.5
+    placed = d.add(passives, limit, bottoms[beside] + 0.5 - passives.bottom())
+    wires += [((beside, "up"), terminal) for terminal in placed]
+    right, top = max(box[3] for box in d.boxes), max(max(box[4] for box in d.boxes), y)
 
-    # the channel that each terminal drops into
-    def channel(terminal):
-        _, __, ty, way, ___, ____ = terminal
-        if way == "up":
-            return max(k for k in range(len(row_bottoms)) if row_bottoms[k] - 1 < ty) + 1, "low"
-        return max(k for k in range(len(row_bottoms)) if row_bottoms[k] - 1 < ty), "up"
-
-    wires = {}
-    for terminal in d.terminals:
-        wires.setdefault((*channel(terminal), terminal[0]), []).append(terminal)
-
-    # supply rings, vdd outside vss
+    # supply rings, vdd outside vss; their tracks end on the left sides
     ring = {"vss": (-4.0, right + 2.0, top + 2.0), "vdd": (-7.0, right + 5.0, top + 5.0)}
     for net, (x0, x1, y1) in ring.items():
-        y0 = x0
-        for box in ((x0, y0, x0 + 2, y1), (x1, y0, x1 + 2, y1), (x0, y0, x1 + 2, y0 + 2), (x0, y1 - 2, x1 + 2, y1)):
+        for box in ((x0, x0, x0 + 2, y1), (x1, x0, x1 + 2, y1), (x0, x0, x1 + 2, x0 + 2), (x0, y1 - 2, x1 + 2, y1)):
             d.box(M3, *box)
-        d.label(net, x0 + 1, (y0 + y1) / 2)
+        d.label(net, x0 + 1, (x0 + y1) / 2)
 
-    # one vertical metal 3 spine per net, where its tracks and the lanes leave room
-    taken = [(t[1], tracks[(*channel(t), t[0])], top) for t in d.terminals if t[4] == M3]
+    # one vertical metal 3 spine per net, clear of the lanes and of other spines
+    by_net = {}
+    for (k, half), terminal in wires:
+        by_net.setdefault(terminal[0], {}).setdefault((k, half), []).append(terminal)
+    taken = [(x, min(y, tracks[k, half, net]), max(y, tracks[k, half, net]))
+             for (k, half), (net, x, y, _, layer, __) in wires if layer == M3]
     spines = {}
-    nets = {net for (_, __, net) in wires} | set(PORTS)
-    for net in sorted(nets - {"vdd", "vss"}, key=lambda n: (-len([w for w in wires if w[2] == n]), n)):
-        ys = [tracks[key[:2] + (net,)] for key in wires if key[2] == net] or [tracks[len(ROWS), "low", next(iter(lower[-1]))]]
-        xs = [t[1] for key, ts in wires.items() if key[2] == net for t in ts] or [right / 2]
+    for net in sorted(set(by_net) - {"vdd", "vss"} | set(PORTS) - {"vdd", "vss"},
+                      key=lambda net: (-len(by_net.get(net, ())), net)):
+        ys = [tracks[k, half, net] for k, half in by_net.get(net, ())] or [bottoms[-1] - 2.0]
+        xs = [t[1] for ends in by_net.get(net, {}).values() for t in ends] or [limit / 2]
         y0, want = min(ys) - 0.2, mean(xs)
         y1 = max(max(ys) + 0.2, y0 + 1.0)
-        slots = sorted((snap(1.0 + 0.8 * n) for n in range(int((right - 2) / 0.8))), key=lambda s: abs(s - want))
-        for slot in slots:
-            if all(abs(slot - x) >= 0.8 or y0 > b + 0.6 or y1 < a - 0.6
-                   for x, a, b in [(x, a, b) for x, a, b in taken]):
-                break
+        slots = sorted((1.0 + 0.8 * n for n in range(int((limit - 3.0) / 0.8))), key=lambda slot: abs(slot - want))
+        slot = next(slot for slot in slots
+                    if all(abs(slot - x) >= 0.8 or y0 > b + 0.6 or y1 < a - 0.6 for x, a, b in taken))
         taken.append((slot, y0, y1))
         spines[net] = slot
         d.box(M3, slot - 0.2, y0, slot + 0.2, y1)
@@ -448,24 +486,24 @@ def main(out):
             d.label(net, slot, y0 + 0.2)
 
     # tracks, with a via where each terminal lands and where the spine or ring crosses
-    for (k, band, net), ends in wires.items():
-        ty = tracks[k, band, net]
-        reach = ring[net][0] + 1 if net == "vdd" else ring[net][1] + 1 if net == "vss" else spines[net]
-        xs = [t[1] for t in ends] + [reach]
-        d.box(M2, min(xs) - 0.3, ty - 0.17, max(xs) + 0.3, ty + 0.17)
-        d.square(VIA2, reach, ty, 0.2)
-        for net_, x, y, way, layer, width in ends:
-            end = ty + 0.17 if way == "up" else ty - 0.2 if layer == M3 else ty - 0.17
-            d.box(layer, x - width / 2, y, x + width / 2, end)
-            d.square(VIA1 if layer == M1 else VIA2, x, ty, 0.15 if layer == M1 else 0.2)
+    for net, halves in by_net.items():
+        for (k, half), ends in halves.items():
+            ty = tracks[k, half, net]
+            reach = ring[net][0] + 1 if net in ring else spines[net]
+            xs = [t[1] for t in ends] + [reach]
+            d.box(M2, min(xs) - 0.3, ty - 0.17, max(xs) + 0.3, ty + 0.17)
+            d.square(VIA2, reach, ty, 0.2)
+            for _, x, y, way, layer, width in ends:
+                over = 0.17 if layer == M1 else 0.2
+                d.box(layer, x - width / 2, y, x + width / 2, ty + over if way == "up" else ty - over)
+                d.square(VIA1 if layer == M1 else VIA2, x, ty, 0.15 if layer == M1 else 0.2)
 
     d.box(BOUNDARY, -7.0, -7.0, right + 7.0, top + 5.0)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(d.cell)
+    library.add(d.cell("integrator_core"))
     out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(out)
-    box = d.cell.bounding_box()
-    print(f"{out}: {box[1][0] - box[0][0]:.2f} x {box[1][1] - box[0][1]:.2f} um")
+    print(f"{out}: {right + 14.0:.2f} x {top + 12.0:.2f} um")
 
 
 def picture(gds, png):
