@@ -108,7 +108,9 @@ ROWS = [
     (False, ["mnbt", "mnbs", "mb0", "mb1", "mb3", "mb4", "m3", "m5", "m6", "m4"]),
     (False, ["mpbt", "mp2", "mp1", "m7", "m0", "m8"]),
 ]
-PASSIVES_ROW = 1  # the delay resistor and the single capacitors stand right of this row and above
+# The single capacitors and the delay resistor stand right of the rows, left to right, each wired
+# down into the channel below the row given here (rows counted from 1 above the array).
+PASSIVES = [("load", 2), ("delay", 2), ("resistor", 2)]
 
 # MIM units of 200 fF in a 2 x 3 block inside a ring of dummies, point-symmetric about its centre:
 # (name, top plate, bottom plate)
@@ -400,13 +402,16 @@ def draw_resistor(d, x, y):
     return right + 0.3
 
 
-def draw_passives(d):
-    """Delay resistor and the two single capacitors side by side, wired down from their lower edge."""
-    x = draw_resistor(d, 0, 0) + 3.0
-    for side, top, bottom in (DELAY_CAP, LOAD_CAP):
-        mim(d, x + 0.14, 1.0 + 0.14, side)
-        lanes(d, x, 1.0, side + 0.28, top, bottom, x + side + 0.28 + 1.5, x + side + 0.28 + 2.3)
-        x += side + 0.28 + 1.5 + 0.8 + 3.0
+def draw_passive(name):
+    """The delay resistor or one single capacitor, wired down from its lower edge."""
+    d = Drawing()
+    if name == "resistor":
+        draw_resistor(d, 0, 0)
+    else:
+        side, top, bottom = DELAY_CAP if name == "delay" else LOAD_CAP
+        mim(d, 0.14, 0.14, side)
+        lanes(d, 0, 0, side + 0.28, top, bottom, side + 0.28 + 1.5, side + 0.28 + 2.3)
+    return d
 
 
 def main(out):
@@ -421,9 +426,7 @@ def main(out):
         if flipped:
             row.flip()
         blocks.append(row)
-    passives = Drawing()
-    draw_passives(passives)
-    beside = PASSIVES_ROW + 1
+    passives = [(draw_passive(name), row) for name, row in PASSIVES]
 
     # channel k lies between blocks k - 1 and k: a lower band of tracks for the wires coming up from
     # below and an upper band for those coming down
@@ -434,8 +437,9 @@ def main(out):
     for number, block in enumerate(blocks):
         for terminal in block.terminals:
             nets.setdefault(band(number, terminal[3]), set()).add(terminal[0])
-    for terminal in passives.terminals:
-        nets.setdefault((beside, "up"), set()).add(terminal[0])
+    for passive, row in passives:
+        for terminal in passive.terminals:
+            nets.setdefault((row, "up"), set()).add(terminal[0])
     d, wires, tracks, bottoms, y = Drawing(), [], {}, [], 0.0
     for k in range(len(blocks) + 1):
         if k:
@@ -451,9 +455,17 @@ def main(out):
             placed = d.add(blocks[k], 0, y - blocks[k].bottom())
             wires += [(band(k, terminal[3]), terminal) for terminal in placed]
             y += blocks[k].top() - blocks[k].bottom()
-    limit = max(block.right() for block in blocks[beside:]) + 2.5
-    placed = d.add(passives, limit, bottoms[beside] + 0.5 - passives.bottom())
-    wires += [((beside, "up"), terminal) for terminal in placed]
+    # each passive clears the rows beside it and the rows whose channel tracks it reaches
+    spans = [(bottoms[k], bottoms[k] + blocks[k].top() - blocks[k].bottom()) for k in range(len(blocks))]
+    obstacles = []
+    for passive, row in passives:
+        y0 = bottoms[row] + 0.5
+        y1 = y0 + passive.top() - passive.bottom()
+        near = [k for k, (b0, b1) in enumerate(spans)
+                if b0 < y1 and y0 < b1 or 0 < k and spans[k - 1][1] < y1 and y0 < b0]
+        x0 = max([blocks[k].right() + 2.5 for k in near] + [b + 1.0 for a, b, c, e in obstacles if c < y1 and y0 < e])
+        wires += [((row, "up"), terminal) for terminal in d.add(passive, x0, y0 - passive.bottom())]
+        obstacles.append((x0 - 1.0, x0 + passive.right() + 1.0, y0 - 1.0, y1 + 1.0))
     right, top = max(box[3] for box in d.boxes), max(max(box[4] for box in d.boxes), y)
 
     # supply rings, vdd outside vss; their tracks end on the left sides
@@ -473,12 +485,13 @@ def main(out):
     for net in sorted(set(by_net) - {"vdd", "vss"} | set(PORTS) - {"vdd", "vss"},
                       key=lambda net: (-len(by_net.get(net, ())), net)):
         ys = [tracks[k, half, net] for k, half in by_net.get(net, ())] or [bottoms[-1] - 2.0]
-        xs = [t[1] for ends in by_net.get(net, {}).values() for t in ends] or [limit / 2]
+        xs = [t[1] for ends in by_net.get(net, {}).values() for t in ends] or [right / 2]
         y0, want = min(ys) - 0.2, mean(xs)
         y1 = max(max(ys) + 0.2, y0 + 1.0)
-        slots = sorted((1.0 + 0.8 * n for n in range(int((limit - 3.0) / 0.8))), key=lambda slot: abs(slot - want))
+        slots = sorted((1.0 + 0.8 * n for n in range(int((right - 2.0) / 0.8))), key=lambda slot: abs(slot - want))
         slot = next(slot for slot in slots
-                    if all(abs(slot - x) >= 0.8 or y0 > b + 0.6 or y1 < a - 0.6 for x, a, b in taken))
+                    if all(abs(slot - x) >= 0.8 or y0 > b + 0.6 or y1 < a - 0.6 for x, a, b in taken)
+                    and not any(a < slot < b and y0 < e and c < y1 for a, b, c, e in obstacles))
         taken.append((slot, y0, y1))
         spines[net] = slot
         d.box(M3, slot - 0.2, y0, slot + 0.2, y1)
