@@ -21,8 +21,8 @@ BOUNDARY, M3_TEXT = (235, 4), (70, 5)
 PORTS = ("vcds vrefp vrefn vcm ibias amp_inn amp_out vint int_rst test p1 p1_b p2 p2_b p1d p1d_b "
          "sin sin_b sref sref_b dp dp_b dn dn_b vdd vss").split()
 
-# Devices as in spice/integrator_core.spice, one line each: model, total w, l, drawn fingers,
-# drain, gate, source, body. The fingers are parallel devices, which LVS adds up again.
+# The schematic's devices, one line each: model, total w, l, drawn fingers, drain, gate, source,
+# body. The fingers are parallel devices, which LVS adds up again.
 DEVICES = {
     # OTA B (integrator_ota, inp = vcm, inn = amp_inn, out = amp_out)
     "mb0": ("nfet_01v8", 2, 1, 2, "ibias", "ibias", "vss", "vss"),
@@ -97,12 +97,12 @@ DEVICES = {
 }
 
 # Rows above the capacitor array, bottom up. A flipped row has its gates on top, so that its sources
-# and drains face the row below (the switch rows face the array). "pair" is the input pair strip.
+# and drains face the row below: the switch row faces the array. "pair" is the input pair strip.
 ROWS = [
-    (True, ["inv_testn", "fb1n", "fb2n", "late1n", "late2n", "late3n", "ssel_pn", "ssel_mn", "ssinn", "ssrefn",
-            "s1cs", "s2cs", "srst_sum", "drst_sum", "s2cr", "s1cr",
-            "srst_fb", "drst_fb", "srst_c1", "srst_c2", "sint1n", "sint2n", "scrmn", "scrpn", "scrnn"]),
     (True, ["inv_testp", "fb1p", "fb2p", "late1p", "late2p", "late3p", "ssel_pp", "ssel_mp", "ssinp", "ssrefp",
+            "inv_testn", "fb1n", "fb2n", "late1n", "late2n", "late3n", "ssel_pn", "ssel_mn", "ssinn", "ssrefn",
+            "srst_fb", "drst_fb", "s1cs", "s2cs", "srst_sum", "drst_sum", "s2cr", "s1cr",
+            "srst_c1", "srst_c2", "sint1n", "sint2n", "scrmn", "scrpn", "scrnn",
             "sint1p", "sint2p", "scrmp", "scrpp", "scrnp"]),
     (False, ["mpbs", "m9", "m11", "pair", "m12", "m10", "mbc"]),
     (False, ["mnbt", "mnbs", "mb0", "mb1", "mb3", "mb4", "m3", "m5", "m6", "m4"]),
@@ -112,8 +112,8 @@ ROWS = [
 # down into the channel below the row given here (rows counted from 1 above the array).
 PASSIVES = [("load", 2), ("delay", 2), ("resistor", 2)]
 
-# MIM units of 200 fF in a 2 x 3 block inside a ring of dummies, point-symmetric about its centre:
-# (name, top plate, bottom plate)
+# MIM units of 200 fF inside a ring of dummies, rows listed from the one farthest from the switches (the
+# row next to them comes last), point-symmetric about the centre: (name, top plate, bottom plate)
 UNIT = 9.85
 ARRAY = [[("cs", "cs_amp", "cs_in"), ("cint1", "sum", "ci1_out"), ("cos_0", "amp_inn", "sum")],
          [("cos_1", "amp_inn", "sum"), ("cint2", "sum", "ci2_out"), ("cr", "cr_amp", "cr_in")]]
@@ -204,7 +204,7 @@ def poly_contact(d, x, y):
     d.square(M1, x, y, 0.29)
 
 
-def mos(d, x, y, model, length, height, drains, gates, body):
+def mos(d, x, y, model, length, height, drains, gates, body, tapped=True):
     """One diffusion strip with its gates, gate contacts below and a body tap at its right end.
 
     drains lists the nets of the source and drain strips from the left, gates the net of each
@@ -243,6 +243,10 @@ def mos(d, x, y, model, length, height, drains, gates, body):
         d.terminal(net, column, contact_column(d, column, y, y + height), "up")
 
     # body tap
+    if not tapped:
+        if p:
+            d.box(NWELL, x - 0.25, y - 0.25, right + 0.25, y + height + 0.25)
+        return right
     tap = right + 0.3
     top = y + max(height, 0.42)
     d.box(TAP, tap, y, tap + 0.41, top)
@@ -280,22 +284,36 @@ def strip_of(name):
     return pair_strip(DEVICES["m1"][3]) if name == "pair" else device_strip(name)
 
 
-def row_height(names):
-    return max(max(strip_of(name)[2], 0.42) for name in names) + 0.2
-
-
 def draw_row(d, names, y):
-    x, previous = 0, None
+    """Devices side by side. Neighbours on one well or on the substrate share body taps, placed so
+    that no diffusion is more than about 11 um from one; wide devices are drawn in several strips."""
+    strips = []
     for name in names:
         model, length, height, drains, gates, body = strip_of(name)
-        height = max(height, 0.42)
-        # wells of different nets stay 1.27 apart, and one net's wells are joined
-        if previous and model.startswith("pfet") and body == previous[0]:
-            d.box(NWELL, x, y - 0.25, x + 0.7, y + min(height, previous[1]) + 0.25)
-        if previous:
-            x += 1.9 if model.startswith("pfet") and body != previous[0] else 0.7
-        x = mos(d, x, y, model, length, height, drains, gates, body)
-        previous = body, height
+        most = max(1, int((11.0 - SD) / (SD + length)))
+        for first in range(0, len(gates), most):
+            strips.append((model, length, height, drains[first:first + most + 1], gates[first:first + most], body))
+    groups = [(model[:4], body) for model, _, __, ___, ____, body in strips]
+    widths = [(len(gates) + 1) * SD + len(gates) * length for _, length, __, ___, gates, ____ in strips]
+    x, start, tapped = 0.0, 0.0, True
+    for n, (model, length, height, drains, gates, body) in enumerate(strips):
+        if n:
+            before = strips[n - 1]
+            if groups[n] != groups[n - 1]:
+                gap = 1.9 if "pfet" in (model[:4], before[0][:4]) else 0.7
+            elif not tapped and before[0].endswith("lvt") == model.endswith("lvt"):
+                # one implant and one well over both
+                gap, low = 0.35, y + min(height, before[2])
+                d.box(NSDM if model[0] == "n" else PSDM, x, y - 0.125, x + gap, low + 0.125)
+            else:
+                gap = 0.7
+            if groups[n] == groups[n - 1] and model[0] == "p":
+                d.box(NWELL, x, y - 0.25, x + gap, y + max(0.42, min(height, before[2])) + 0.25)
+            x += gap
+        start = x if tapped else start
+        tapped = (n + 1 == len(strips) or groups[n + 1] != groups[n]
+                  or x + widths[n] + 0.35 + widths[n + 1] - start > 11.0)
+        x = mos(d, x, y, model, length, height, drains, gates, body, tapped)
     return x
 
 
@@ -320,36 +338,32 @@ def lanes(d, x, y, side, top, bottom, lane_x, top_x):
     d.terminal(top, top_x, middle + 1.5, "down", M3, 0.4)
 
 
-def draw_array(d, x, y):
-    """The unit array and its dummy ring; returns the right edge."""
-    plate, clear, lane_gap = UNIT + 0.28, 1.3, 1.3 + 3.2 + 1.3
-    columns = [x + 1.5]
-    columns.append(columns[0] + plate + 1.5)
-    for _ in range(3):
+def draw_array(d):
+    """The active units inside a ring of dummies, wired down in the gaps right of each unit column."""
+    plate, depth, width = UNIT + 0.28, len(ARRAY), len(ARRAY[0])
+    lane_gap = 2.6 + 1.6 * depth
+    columns = [1.5, 3.0 + plate]
+    for _ in range(width):
         columns.append(columns[-1] + plate + lane_gap)
-    rows = [y + 3.0 + n * (plate + 1.5) for n in range(4)]  # bottom up
-    frame_left, frame_right = columns[0] - 1.5 - 0.6, columns[4] + plate + 1.5
-    frame_top, bar = rows[3] + plate + 1.5, y + 0.5
+    rows = [3.0 + n * (plate + 1.5) for n in range(depth + 2)]  # bottom up
+    frame_left, frame_right = -0.6, columns[-1] + plate + 1.5
+    frame_top, bar = rows[-1] + plate + 1.5, 0.5
 
     # dummy ring, both plates on vss
     for c, px in enumerate(columns):
         for r, py in enumerate(rows):
-            if 1 <= c <= 3 and 1 <= r <= 2:
+            if 0 < c <= width and 0 < r <= depth:
                 continue
             mim(d, px + 0.14, py + 0.14, UNIT)
             cx, cy = px + plate / 2, py + plate / 2
             if c == 0:
-                tab = (frame_left, cy - 0.5, px, cy + 0.5)
-                via = (px - 0.75, cy)
-            elif c == 4:
-                tab = (px + plate, cy - 0.5, frame_right + 0.6, cy + 0.5)
-                via = (px + plate + 0.75, cy)
-            elif r == 3:
-                tab = (cx - 0.5, py + plate, cx + 0.5, frame_top + 0.6)
-                via = (cx, py + plate + 0.75)
+                tab, via = (frame_left, cy - 0.5, px, cy + 0.5), (px - 0.75, cy)
+            elif c == width + 1:
+                tab, via = (px + plate, cy - 0.5, frame_right + 0.6, cy + 0.5), (px + plate + 0.75, cy)
+            elif r:
+                tab, via = (cx - 0.5, py + plate, cx + 0.5, frame_top + 0.6), (cx, py + plate + 0.75)
             else:
-                tab = (cx - 0.5, bar, cx + 0.5, py)
-                via = (cx, py - 0.75)
+                tab, via = (cx - 0.5, bar, cx + 0.5, py), (cx, py - 0.75)
                 d.square(VIA2, cx, bar + 0.25, 0.2)
             d.box(M3, *tab)
             d.square(VIA3, *via, 0.2)
@@ -363,15 +377,14 @@ def draw_array(d, x, y):
         d.square(VIA2, fx + 0.3, bar + 0.25, 0.2)
     d.terminal("vss", frame_left + 0.3, bar, "down", M3, 0.6)
 
-    # active units, lanes in the gap to their right: lower row nearer the plate
+    # active units: a lower row's lanes run nearer the plates, so that no tab crosses them
     for r, units in enumerate(ARRAY):
-        py = rows[2 - r]
+        py = rows[depth - r]
         for c, (_, top, bottom) in enumerate(units):
             px = columns[c + 1]
             mim(d, px + 0.14, py + 0.14, UNIT)
-            first = px + plate + clear + 0.2 + (1.6 if r == 0 else 0)
+            first = px + plate + 1.5 + 1.6 * (depth - 1 - r)
             lanes(d, px, py, plate, top, bottom, first, first + 0.8)
-    return frame_right + 0.6
 
 
 def draw_resistor(d, x, y):
@@ -417,7 +430,7 @@ def draw_passive(name):
 def main(out):
     # the array (wired upwards), then the rows, each drawn on its own
     array = Drawing()
-    draw_array(array, 0, 0)
+    draw_array(array)
     array.flip()
     blocks = [array]
     for flipped, names in ROWS:
@@ -528,7 +541,8 @@ def picture(gds, png):
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.zoom_fit()
-    view.save_image(png, 560, 760)
+    box = view.active_cellview().layout().top_cell().dbbox()
+    view.save_image(png, round(800 * box.width() / box.height()), 800)
 
 
 # klayout -zz -r this_file -rd gds=... -rd png=... draws the picture instead
