@@ -140,6 +140,8 @@ class Drawing:
         self.boxes.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
     def square(self, layer, x, y, side):
+        # the centre goes on the grid first, so that a cut keeps its exact size
+        x, y = snap(x), snap(y)
         self.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 
     def terminal(self, net, x, y, way, layer=M1, width=0.26):
