@@ -183,7 +183,7 @@ class Drawing:
 def spread(low, high, side, pitch):
     """Centres of as many cuts of one side as fit between low and high."""
     count = max(1, int((high - low - side) / pitch + 1e-9) + 1)
-    start = (low + high) / 2 - (count - 1) * pitch / 2
+    start = snap((low + high) / 2 - (count - 1) * pitch / 2)
     return [start + n * pitch for n in range(count)]
 
 
@@ -268,9 +268,12 @@ def device_strip(name):
 
 
 def pair_strip(fingers):
-    """m1 and m2 in common centroid, A A B B ... B B A A, with a dummy at each end.
+    """m1 and m2 in common centroid, A A B B B B A A, with a dummy at each end.
 
-    fingers per side must be even; the dummies have every terminal on the tail."""
+    Every run of one device's fingers must start and end on the tail, so the fingers per side are a
+    multiple of 4. The dummies have every terminal on the tail."""
+    if fingers % 4:
+        sys.exit("integrator_core: the input pair needs a multiple of 4 fingers per side")
     model, width, length, _, drain_a, gate_a, tail, body = DEVICES["m1"]
     drain_b, gate_b = DEVICES["m2"][4], DEVICES["m2"][5]
     quarter = fingers // 2
