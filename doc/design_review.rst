@@ -1,11 +1,11 @@
 Design review of the column plan
 ================================
 
-The plan was reviewed before design by readers who took no part in it. They
-worked concrete cases through it by hand and from the kit's model files, and
-reported only faults they could show with a failing case. A second reading of
-the plan against the specification added cases C1 to C3. Each row below names
-the fix that is now in the design and the test or run that covers it.
+The plan was reviewed before design, apart from its writing. Concrete cases
+were worked through it analytically from the kit's model files, and only
+faults shown with a failing case were reported. A second reading of the plan
+against the specification added cases C1 to C3. Each row below names the fix
+that is now in the design and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +22,8 @@ the fix that is now in the design and the test or run that covers it.
        follows the first 100 mV of FD and full scale falls below the sink's
        headroom. The follower's threshold there is about 0.76 V, not 0.55 V.
      - serious
-     - Row select and follower are nfet_01v8_lvt, the row select at minimum
-       length and twice the follower's width so that it stays in triode. The
+     - Row select and follower are nfet_01v8_lvt, the row select at L 0.5 um
+       and eight times the follower's width so that it stays in triode. The
        dark level is budgeted at 0.75 V and the sink stays saturated down to
        0.20 V.
      - ``linear_swing`` at ss_cold, -40 and 105 C; the swing bench prints the
@@ -35,7 +35,8 @@ the fix that is now in the design and the test or run that covers it.
      - serious
      - An SH switch at the CDS input opens four clocks after TX, so FD holds
        the signal for about 2.4 us only. The reset switch is a long
-       pfet_01v8_hvt and FD is a 10 fF MIM capacitor.
+       pfet_01v8_hvt and FD is a 6.8 fF MIM capacitor, about 10.5 fF with the
+       junctions and the follower's gate.
      - ``conversion`` runs with the photocurrent on for the whole row and
        prints the FD and VCDS drift over the conversion;
        ``conversion_corners`` at ff_hot.

@@ -34,8 +34,19 @@ later TX transfers the charge (4 clocks). After 4 more clocks SH opens, so the
 CDS stage holds VCDS = VCLAMP + dV, where dV is the column's drop from its
 reset level. The integrator's reset is released on the same edge, and from
 the next edge the modulator runs 256 integration cycles and one more
-decision on the residue. VALID follows one clock later. A row takes 287
-clocks plus the exposure.
+decision on the residue. VALID follows one clock later. A row takes 279
+clocks plus the exposure, so 287 clocks with the testbenches' exposure of 8
+clocks.
+
+Once SH has opened, the row's result lives on C1 and C2 of the CDS stage.
+FD goes on moving during the conversion (light that keeps falling empties
+the photodiode over TX, and the junctions leak), and the conversion bench
+prints this as `fd_drift_mv` (about 100 mV at tt with the light on for the
+whole row). None of it reaches the code, because the open SH switch
+separates the column line from C1 and the column line is parked near VDD
+minus a threshold. The same bench prints `vcds_drift_mv`, the drift of VCDS
+between the first and last integration cycles, which is what the code
+sees.
 
 The modulator samples VCDS against VREFP, so its input is dV - 200 mV, and
 feeds back +-200 mV through Cr = Cs. It counts the ones of the 257
