@@ -4,6 +4,7 @@ OTA B loop gain in the integrator: phase 1, phase 2 and reset
 .include ../spice/bias_gen.spice
 .include ../spice/ota.spice
 .include ../spice/column_sink.spice
+.include ../spice/comparator.spice
 
 .param vdd=1.8
 vdd vdd 0 {vdd}
@@ -40,14 +41,18 @@ xbias_p1 vdd 0 isink_p1 ia_p1 ib_p1 bias_gen
 vsense_p1 ib_p1 ibias_p1 0
 xotaa_p1 vcm fa_p1 fa_p1 ia_p1 vdd 0 ota
 xsink_p1 col isink_p1 0 column_sink
-* comparator input, gate and kickback estimate
-ccmp_p1 y_p1 0 20f
+* comparator on VINT, its clock as in this configuration
+xcmp_p1 y_p1 vcm on q_p1 qb_p1 vdd 0 comparator
+cq_p1 q_p1 0 10f
+cqb_p1 qb_p1 0 10f
+* decided, not metastable
+.nodeset v(xcmp_p1.outn)={vdd} v(xcmp_p1.outp)=0 v(xcmp_p1.hold_n)=0 v(xcmp_p1.hold_p)={vdd}
 * VINT wire, as in the modulator
 cwvint_p1 y_p1 0 15f
 * loop probe at the OTA output
 vt_p1 y_p1 x_p1 dc 0 ac 0
 it_p1 0 x_p1 dc 0 ac 0
-* DC path for the OTA input behind Cos, open in AC
+* DC path for the inverting input, open in AC
 rdc_p1 inn_p1 y_p1 1g ac=1e18
 
 * p2
@@ -59,14 +64,16 @@ xbias_p2 vdd 0 isink_p2 ia_p2 ib_p2 bias_gen
 vsense_p2 ib_p2 ibias_p2 0
 xotaa_p2 vcm fa_p2 fa_p2 ia_p2 vdd 0 ota
 xsink_p2 col isink_p2 0 column_sink
-* comparator input, gate and kickback estimate
-ccmp_p2 y_p2 0 20f
+* comparator on VINT, its clock as in this configuration
+xcmp_p2 y_p2 vcm off q_p2 qb_p2 vdd 0 comparator
+cq_p2 q_p2 0 10f
+cqb_p2 qb_p2 0 10f
 * VINT wire, as in the modulator
 cwvint_p2 y_p2 0 15f
 * loop probe at the OTA output
 vt_p2 y_p2 x_p2 dc 0 ac 0
 it_p2 0 x_p2 dc 0 ac 0
-* DC path for the OTA input behind Cos, open in AC
+* DC path for the inverting input, open in AC
 rdc_p2 inn_p2 y_p2 1g ac=1e18
 
 * rst
@@ -78,21 +85,25 @@ xbias_rst vdd 0 isink_rst ia_rst ib_rst bias_gen
 vsense_rst ib_rst ibias_rst 0
 xotaa_rst vcm fa_rst fa_rst ia_rst vdd 0 ota
 xsink_rst col isink_rst 0 column_sink
-* comparator input, gate and kickback estimate
-ccmp_rst y_rst 0 20f
+* comparator on VINT, its clock as in this configuration
+xcmp_rst y_rst vcm off q_rst qb_rst vdd 0 comparator
+cq_rst q_rst 0 10f
+cqb_rst qb_rst 0 10f
 * VINT wire, as in the modulator
 cwvint_rst y_rst 0 15f
 * loop probe at the OTA output
 vt_rst y_rst x_rst dc 0 ac 0
 it_rst 0 x_rst dc 0 ac 0
-* DC path for the OTA input behind Cos, open in AC
+* DC path for the inverting input, open in AC
 rdc_rst inn_rst y_rst 1g ac=1e18
 
 .control
 set num_threads=1
 op
-let tail_margin = abs(@m.xcore_p2.xamplifier.xm0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore_p2.xamplifier.xm0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let tail_margin_mv = 1000*tail_margin
+* Tail saturation margin from node voltages, so that it reads the same on the extracted
+* netlist: source-drain voltage less 0.2 V, which is above the saturation voltage that
+* the models give for this device at any corner (0.08 to 0.19 V).
+let tail_margin_mv = 1000*(v(vdd) - v(xcore_p2.xamplifier.tail) - 0.2)
 let vint_p1 = v(y_p1)
 let vint_p2 = v(y_p2)
 let vint_rst = v(y_rst)

@@ -47,7 +47,8 @@ compose ds values 1 0 1 1 0 0 1 0 1 0
 let gap = 1
 let lag_lo = 1
 let lag_hi = 0
-let cmp_margin = 1
+let cmp_after_p2 = 1
+let window = 1
 let cmp_after_p1 = 1
 let skew = 0
 let swap_errors = 0
@@ -103,7 +104,9 @@ while j < 10
   let gap = min(gap, min(p1_on, p1d_on) - last2)
   let lag_lo = min(lag_lo, min(s2_off, dx_off) - p2_off)
   let lag_hi = max(lag_hi, max(s2_off, dx_off) - p2_off)
-  let cmp_margin = min(cmp_margin, cmp_on - last2)
+* the comparator decides between the release of Cint and the unity-gain feedback
+  let cmp_after_p2 = min(cmp_after_p2, cmp_on - p2_off)
+  let window = min(window, p1_on - cmp_on)
 
 * complements cross near the true line
   meas tran a when v(p1)=$&vh fall=1 td=$&t_f
@@ -213,7 +216,8 @@ meas tran iavg avg vmeas#branch from=300n to=2300n
 let nonoverlap_ns = gap*1e9
 let lag_min_ns = lag_lo*1e9
 let lag_max_ns = lag_hi*1e9
-let cmp_margin_ns = cmp_margin*1e9
+let cmp_after_p2_ns = cmp_after_p2*1e9
+let decision_window_ns = window*1e9
 let cmp_fall_after_p1_ns = cmp_after_p1*1e9
 let skew_ps = skew*1e12
 let idle_glitch_mv = idle*1e3
@@ -222,7 +226,8 @@ let power_uw = iavg*vsup*1e6
 echo "nonoverlap_ns = $&nonoverlap_ns"
 echo "lag_min_ns = $&lag_min_ns"
 echo "lag_max_ns = $&lag_max_ns"
-echo "cmp_margin_ns = $&cmp_margin_ns"
+echo "cmp_after_p2_ns = $&cmp_after_p2_ns"
+echo "decision_window_ns = $&decision_window_ns"
 echo "cmp_fall_after_p1_ns = $&cmp_fall_after_p1_ns"
 echo "skew_ps = $&skew_ps"
 echo "swap_errors = $&swap_errors"

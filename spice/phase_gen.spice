@@ -33,15 +33,17 @@ xl2 l2b l2 vdd vss phase_gen_inv
 * non-overlap feedback, high once the late phase has been low for the gap
 * 88 kohm and 32 fF: 2.3 to 4.6 ns between phase groups over the corners
 xgap1 l1 f1 vdd vss phase_gen_delay rlen=95 cside=4
-xgap2 l2 f2 vdd vss phase_gen_delay rlen=95 cside=4
+* 88 kohm and 65 fF: the longer gap before phase 1 is the comparator's decision time
+xgap2 l2 f2 vdd vss phase_gen_delay rlen=95 cside=5.7
 
 * comparator clock
-* It rises after f2, so after every late phase 2 line has fallen. Its falling edge lags
-* CLK by the late-phase delay, so the comparator's reset kick lands after p1 has opened,
+* Both edges lag CLK by the late-phase delay. It rises once early phase 2 has released
+* Cint, and the comparator must decide in the gap before phase 1 puts OTA B in unity
+* gain and pulls VINT to VCM. It falls after p1 has opened, so the reset kick lands
 * when nothing samples VCM or VINT.
 xck_lag ck ck_lag_b vdd vss phase_gen_delay rlen=50 cside=3.5
 xck_late ck_lag_b ck_late vdd vss phase_gen_inv
-xcmp_n f2 ck_late cmp_n vdd vss phase_gen_nand2
+xcmp_n vdd ck_late cmp_n vdd vss phase_gen_nand2
 * 0.65/1.6 um: 0.2 ns edges into the comparator clock input and wire (about 15 fF)
 xcmp_drive cmp_n cmp vdd vss phase_gen_inv wn=0.65 wp=1.6
 
