@@ -49,7 +49,7 @@ let lag_lo = 1
 let lag_hi = 0
 let cmp_after_p2 = 1
 let window = 1
-let cmp_after_p1 = 1
+let reset_to_p1 = 1
 let skew = 0
 let swap_errors = 0
 let d_errors = 0
@@ -77,19 +77,18 @@ while j < 10
   else
     meas tran dx_on when v(dn)=$&vh rise=1 td=$&t_f
   end
-  meas tran cmp_off when v(cmp)=$&vh fall=1 td=$&t_f
   let last1 = max(max(p1_off, p1d_off), s1_off)
   let first2 = min(min(p2_on, s2_on), dx_on)
   let gap = min(gap, first2 - last1)
   let lag_lo = min(lag_lo, min(p1d_off, s1_off) - p1_off)
   let lag_hi = max(lag_hi, max(p1d_off, s1_off) - p1_off)
-  let cmp_after_p1 = min(cmp_after_p1, cmp_off - p1_off)
 
 * rising CLK: phase 2 group opens, phase 1 group and the comparator clock follow
   meas tran p2_off when v(p2)=$&vh fall=1 td=$&t_next
   meas tran p1_on when v(p1)=$&vh rise=1 td=$&t_next
   meas tran p1d_on when v(p1d)=$&vh rise=1 td=$&t_next
   meas tran cmp_on when v(cmp)=$&vh rise=1 td=$&t_next
+  meas tran cmp_off when v(cmp)=$&vh fall=1 td=$&t_next
   if fk eq 0
     meas tran s2_off when v(sref)=$&vh fall=1 td=$&t_next
   else
@@ -104,9 +103,11 @@ while j < 10
   let gap = min(gap, min(p1_on, p1d_on) - last2)
   let lag_lo = min(lag_lo, min(s2_off, dx_off) - p2_off)
   let lag_hi = max(lag_hi, max(s2_off, dx_off) - p2_off)
-* the comparator decides between the release of Cint and the unity-gain feedback
+* the comparator decides between the release of Cint and the unity-gain feedback,
+* and is reset as phase 1 starts
   let cmp_after_p2 = min(cmp_after_p2, cmp_on - p2_off)
-  let window = min(window, p1_on - cmp_on)
+  let window = min(window, min(p1_on, cmp_off) - cmp_on)
+  let reset_to_p1 = min(reset_to_p1, p1_on - cmp_off)
 
 * complements cross near the true line
   meas tran a when v(p1)=$&vh fall=1 td=$&t_f
@@ -179,7 +180,8 @@ while j < 10
   let j = j + 1
 end
 
-* idle: before run rises and after it falls, no phase 2 line may move and phase 1 stays on
+* idle: before run rises and after it falls, no phase 2 line or comparator clock may move
+* and phase 1 stays on; one comparator clock follows the last phase 2
 let idle = 0
 let t_a = 399n
 let t_b = 2320n
@@ -199,6 +201,12 @@ meas tran hi_a max v(sref) from=1n to=$&t_a
 let idle = max(idle, hi_a)
 meas tran hi_b max v(sref) from=$&t_b to=2900n
 let idle = max(idle, hi_b)
+meas tran hi_a max v(cmp) from=1n to=$&t_a
+let idle = max(idle, hi_a)
+meas tran hi_b max v(cmp) from=$&t_b to=2900n
+let idle = max(idle, hi_b)
+meas tran residue_clock max v(cmp) from=2300n to=$&t_b
+let residue_clock_missing = residue_clock lt vh
 meas tran lo_a min v(p1) from=1n to=$&t_a
 let idle = max(idle, vsup - lo_a)
 meas tran lo_b min v(p1) from=$&t_b to=2900n
@@ -218,7 +226,7 @@ let lag_min_ns = lag_lo*1e9
 let lag_max_ns = lag_hi*1e9
 let cmp_after_p2_ns = cmp_after_p2*1e9
 let decision_window_ns = window*1e9
-let cmp_fall_after_p1_ns = cmp_after_p1*1e9
+let cmp_reset_to_p1_ns = reset_to_p1*1e9
 let skew_ps = skew*1e12
 let idle_glitch_mv = idle*1e3
 let supply_ua = iavg*1e6
@@ -228,7 +236,8 @@ echo "lag_min_ns = $&lag_min_ns"
 echo "lag_max_ns = $&lag_max_ns"
 echo "cmp_after_p2_ns = $&cmp_after_p2_ns"
 echo "decision_window_ns = $&decision_window_ns"
-echo "cmp_fall_after_p1_ns = $&cmp_fall_after_p1_ns"
+echo "cmp_reset_to_p1_ns = $&cmp_reset_to_p1_ns"
+echo "residue_clock_missing = $&residue_clock_missing"
 echo "skew_ps = $&skew_ps"
 echo "swap_errors = $&swap_errors"
 echo "d_errors = $&d_errors"

@@ -37,13 +37,14 @@ xgap1 l1 f1 vdd vss phase_gen_delay rlen=95 cside=4
 xgap2 l2 f2 vdd vss phase_gen_delay rlen=95 cside=5.7
 
 * comparator clock
-* Both edges lag CLK by the late-phase delay. It rises once early phase 2 has released
-* Cint, and the comparator must decide in the gap before phase 1 puts OTA B in unity
-* gain and pulls VINT to VCM. It falls after p1 has opened, so the reset kick lands
-* when nothing samples VCM or VINT.
+* It rises with the late-phase delay after CLK, once early phase 2 has released Cint, and
+* falls when f2 starts phase 1, which puts OTA B in unity gain and pulls VINT to VCM, so
+* the comparator decides in the gap before phase 1. f2 stays high while run is low, so the
+* comparator does not clock then: in the unity-gain hold its kick would pass through OTA
+* B's feedback switch and Cs into VCDS just as SH or AZ opens.
 xck_lag ck ck_lag_b vdd vss phase_gen_delay rlen=50 cside=3.5
 xck_late ck_lag_b ck_late vdd vss phase_gen_inv
-xcmp_n vdd ck_late cmp_n vdd vss phase_gen_nand2
+xcmp_n f2b ck_late cmp_n vdd vss phase_gen_nand2
 * 0.65/1.6 um: 0.2 ns edges into the comparator clock input and wire (about 15 fF)
 xcmp_drive cmp_n cmp vdd vss phase_gen_inv wn=0.65 wp=1.6
 
