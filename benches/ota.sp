@@ -41,12 +41,11 @@ xbias_p1 vdd 0 isink_p1 ia_p1 ib_p1 bias_gen
 vsense_p1 ib_p1 ibias_p1 0
 xotaa_p1 vcm fa_p1 fa_p1 ia_p1 vdd 0 ota
 xsink_p1 col isink_p1 0 column_sink
-* comparator on VINT, its clock as in this configuration
-xcmp_p1 y_p1 vcm on q_p1 qb_p1 vdd 0 comparator
+* comparator on VINT, held in reset as in every configuration: its clock falls as
+* phase 1 starts and stays low through phase 2 and the reset
+xcmp_p1 y_p1 vcm off q_p1 qb_p1 vdd 0 comparator
 cq_p1 q_p1 0 10f
 cqb_p1 qb_p1 0 10f
-* decided, not metastable
-.nodeset v(xcmp_p1.outn)={vdd} v(xcmp_p1.outp)=0 v(xcmp_p1.hold_n)=0 v(xcmp_p1.hold_p)={vdd}
 * VINT wire, as in the modulator
 cwvint_p1 y_p1 0 15f
 * loop probe at the OTA output
