@@ -28,8 +28,8 @@ ron on0 on 100
 voff off0 0 0
 roff off0 off 100
 
-* each network held by levels on sh az test flip; each sampler by levels on int_rst test p1 p1_b
-* p2 p2_b p1d p1d_b sin sin_b sref sref_b dp dp_b dn dn_b
+* each network held by levels on sh az test flip; each sampler by levels on int_rst test p1
+* p2 p1d p1d_b sin sin_b sref sref_b dp dp_b dn dn_b
 
 * az
 xcds_az col vclamp vrefp vrefn vcm on on off off inn_az y_az vdd 0 cds_network
@@ -41,7 +41,7 @@ vsense_az ia_az ibias_az 0
 xsink_az colq isink_az 0 column_sink
 * the integrator's sampler as load, held in phase 1 with Cs on VCDS
 xcore_az y_az vrefp vrefn vcm ibiasb_az binn_az bout_az bout_az off off
-+ on off off on on off on off off on off on off on vdd 0 integrator_core
++ on off on off on off off on off on off on vdd 0 integrator_core
 rdcb_az binn_az bout_az 1g
 ccmp_az bout_az 0 20f
 * loop probe at the OTA output
@@ -60,7 +60,7 @@ vsense_amp ia_amp ibias_amp 0
 xsink_amp colq isink_amp 0 column_sink
 * the integrator's sampler as load, held in phase 1 with Cs on VCDS
 xcore_amp y_amp vrefp vrefn vcm ibiasb_amp binn_amp bout_amp bout_amp off off
-+ on off off on on off on off off on off on off on vdd 0 integrator_core
++ on off on off on off off on off on off on vdd 0 integrator_core
 rdcb_amp binn_amp bout_amp 1g
 ccmp_amp bout_amp 0 20f
 * loop probe at the OTA output

@@ -26,16 +26,12 @@ roff off0 off 100
 * the input plates. CLK falls at 2695 ns and every 200 ns after.
 vp10 p10 0 pulse({vdd} 0 2695n 0.2n 0.2n 109.8n 200n)
 rp1 p10 p1 100
-vp1b0 p1_b0 0 pulse(0 {vdd} 2695n 0.2n 0.2n 109.8n 200n)
-rp1b p1_b0 p1_b 100
 vp1d0 p1d0 0 pulse({vdd} 0 2698n 0.2n 0.2n 109.8n 200n)
 rp1d p1d0 p1d 100
 vp1db0 p1d_b0 0 pulse(0 {vdd} 2698n 0.2n 0.2n 109.8n 200n)
 rp1db p1d_b0 p1d_b 100
 vp20 p20 0 pulse(0 {vdd} 2705n 0.2n 0.2n 89.8n 200n)
 rp2 p20 p2 100
-vp2b0 p2_b0 0 pulse({vdd} 0 2705n 0.2n 0.2n 89.8n 200n)
-rp2b p2_b0 p2_b 100
 vp2d0 p2d0 0 pulse(0 {vdd} 2708n 0.2n 0.2n 89.8n 200n)
 rp2d p2d0 p2d 100
 vp2db0 p2d_b0 0 pulse({vdd} 0 2708n 0.2n 0.2n 89.8n 200n)
@@ -83,8 +79,8 @@ vcolq0 colq0 0 0.75
 rcolq colq0 colq 100
 
 * integrator, normal mode, VCDS 0.9 V: d = 0 in cycles 0-1, 1 in cycles 2-4, then 0
-xcore_n vcds vrefp vrefn vcm ibb_n inn_n vint_n vint_n int_rst off p1 p1_b p2 p2_b p1d p1d_b
-+ p1d p1d_b p2d p2d_b dp dp_b dn dn_b vdd 0 integrator_core
+xcore_n vcds vrefp vrefn vcm ibb_n inn_n vint_n vint_n int_rst off
++ p1 p2 p1d p1d_b p1d p1d_b p2d p2d_b dp dp_b dn dn_b vdd 0 integrator_core
 xbias_n vdd 0 isink_n ia_n ibb_n bias_gen
 xsink_n colq isink_n 0 column_sink
 xspare_n vcm spare_n spare_n ia_n vdd 0 ota
@@ -92,8 +88,8 @@ xcmp_n vint_n vcm cmp q_n qb_n vdd 0 comparator
 cwvint_n vint_n 0 15f
 
 * integrator, test mode with flip high, VCDS 0.7 V: d = 1 in cycle 3 only
-xcore_f vcdsf vrefp vrefn vcm ibb_f inn_f vint_f vint_f int_rst on p1 p1_b p2 p2_b p1d p1d_b
-+ p2d p2d_b p1d p1d_b dpf dpf_b dnf dnf_b vdd 0 integrator_core
+xcore_f vcdsf vrefp vrefn vcm ibb_f inn_f vint_f vint_f int_rst on
++ p1 p2 p1d p1d_b p2d p2d_b p1d p1d_b dpf dpf_b dnf dnf_b vdd 0 integrator_core
 xbias_f vdd 0 isink_f ia_f ibb_f bias_gen
 xsink_f colq isink_f 0 column_sink
 xspare_f vcm spare_f spare_f ia_f vdd 0 ota
@@ -103,8 +99,8 @@ cwvint_f vint_f 0 15f
 * CDS stage, normal mode, driving its own sampler
 xcds_n col vclamp vrefp vrefn vcm sh az off off inn_a_n vcds_n vdd 0 cds_network
 xota_n vclamp inn_a_n vcds_n iba_n vdd 0 ota
-xcore_cn vcds_n vrefp vrefn vcm ibb_cn inn_cn vint_cn vint_cn int_rst off p1 p1_b p2 p2_b p1d p1d_b
-+ p1d p1d_b p2d p2d_b dp dp_b dn dn_b vdd 0 integrator_core
+xcore_cn vcds_n vrefp vrefn vcm ibb_cn inn_cn vint_cn vint_cn int_rst off
++ p1 p2 p1d p1d_b p1d p1d_b p2d p2d_b dp dp_b dn dn_b vdd 0 integrator_core
 xbias_cn vdd 0 isink_cn iba_n ibb_cn bias_gen
 xsink_cn colq isink_cn 0 column_sink
 xcmp_cn vint_cn vcm cmp q_cn qb_cn vdd 0 comparator
@@ -113,8 +109,8 @@ cwvint_cn vint_cn 0 15f
 * CDS stage, test mode: flip low for cycles 0-2, high from cycle 3
 xcds_t colt vclamp vrefp vrefn vcm sh az on flip inn_a_t vcds_t vdd 0 cds_network
 xota_t vclamp inn_a_t vcds_t iba_t vdd 0 ota
-xcore_ct vcds_t vrefp vrefn vcm ibb_ct inn_ct vint_ct vint_ct int_rst on p1 p1_b p2 p2_b p1d p1d_b
-+ p1d p1d_b p2d p2d_b dp dp_b dn dn_b vdd 0 integrator_core
+xcore_ct vcds_t vrefp vrefn vcm ibb_ct inn_ct vint_ct vint_ct int_rst on
++ p1 p2 p1d p1d_b p1d p1d_b p2d p2d_b dp dp_b dn dn_b vdd 0 integrator_core
 xbias_ct vdd 0 isink_ct iba_t ibb_ct bias_gen
 xsink_ct colq isink_ct 0 column_sink
 xcmp_ct vint_ct vcm cmp q_ct qb_ct vdd 0 comparator

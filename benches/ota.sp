@@ -29,12 +29,12 @@ ron on0 on 100
 voff off0 0 0
 roff off0 off 100
 
-* one array per configuration, held by levels on int_rst test p1 p1_b p2 p2_b p1d p1d_b
+* one core per configuration, held by levels on int_rst test p1 p2 p1d p1d_b
 * sin sin_b sref sref_b dp dp_b dn dn_b (normal mode, flip low, d = 1 in phase 2)
 
 * p1
 xcore_p1 vcds vrefp vrefn vcm ibias_p1 inn_p1 x_p1 y_p1 off off
-+ on off off on on off on off off on off on off on vddb_p1 0 integrator_core
++ on off on off on off off on off on off on vddb_p1 0 integrator_core
 vsupply_p1 vdd vddb_p1 0
 * bias from the reference, with OTA A and the column sink on its other outputs
 xbias_p1 vdd 0 isink_p1 ia_p1 ib_p1 bias_gen
@@ -56,7 +56,7 @@ rdc_p1 inn_p1 y_p1 1g ac=1e18
 
 * p2
 xcore_p2 vcds vrefp vrefn vcm ibias_p2 inn_p2 x_p2 y_p2 off off
-+ off on on off off on off on on off on off off on vddb_p2 0 integrator_core
++ off on off on off on on off on off off on vddb_p2 0 integrator_core
 vsupply_p2 vdd vddb_p2 0
 * bias from the reference, with OTA A and the column sink on its other outputs
 xbias_p2 vdd 0 isink_p2 ia_p2 ib_p2 bias_gen
@@ -77,7 +77,7 @@ rdc_p2 inn_p2 y_p2 1g ac=1e18
 
 * rst
 xcore_rst vcds vrefp vrefn vcm ibias_rst inn_rst x_rst y_rst on off
-+ on off off on on off on off off on off on off on vddb_rst 0 integrator_core
++ on off on off on off off on off on off on vddb_rst 0 integrator_core
 vsupply_rst vdd vddb_rst 0
 * bias from the reference, with OTA A and the column sink on its other outputs
 xbias_rst vdd 0 isink_rst ia_rst ib_rst bias_gen
@@ -159,8 +159,6 @@ meas ac ph_rst find tph_rst at=fc_rst
 meas ac gain_rst find adb_rst at=100
 meas ac loop_rst find tdb_rst at=100
 let pm_rst = 180 + ph_rst
-let phase_margin_deg = min(pm_p1, min(pm_p2, pm_rst))
-let gain_db = min(gain_p1, min(gain_p2, gain_rst))
 let fc_p1_mhz = fc_p1/1e6
 let fc_p2_mhz = fc_p2/1e6
 let fc_rst_mhz = fc_rst/1e6
@@ -168,7 +166,7 @@ let tau_p2_ns = 1e9/(2*pi*fc_p2)
 let tail_margin_mv = op1.tail_margin_mv
 let supply_ua = op1.supply_ua
 let ib_ua = op1.ib_ua
-print gain_db phase_margin_deg pm_p1 pm_p2 pm_rst tail_margin_mv
+print pm_p1 pm_p2 pm_rst tail_margin_mv
 print gain_p1 gain_p2 gain_rst loop_p1 loop_p2 loop_rst fc_p1_mhz fc_p2_mhz fc_rst_mhz tau_p2_ns
 print ib_ua supply_ua
 .endc

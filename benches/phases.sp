@@ -13,13 +13,11 @@ rflip flip_src flip 100
 vd d_src 0 pwl(0 0 302n 0 303n {vdd} 502n {vdd} 503n 0 702n 0 703n {vdd} 1102n {vdd} 1103n 0 1502n 0 1503n {vdd} 1702n {vdd} 1703n 0 1902n 0 1903n {vdd} 2102n {vdd} 2103n 0)
 rd d_src d 100
 
-xdut clk run flip d p1 p1_b p2 p2_b p1d p1d_b sin sin_b sref sref_b dp dp_b dn dn_b cmp vdd_dut 0 phase_gen
+xdut clk run flip d p1 p2 p1d p1d_b sin sin_b sref sref_b dp dp_b dn dn_b cmp vdd_dut 0 phase_gen
 
 * loads: 30 fF of switch gates (with dummies) and 10 fF of wire on every line
 cp1 p1 0 40f
-cp1_b p1_b 0 40f
 cp2 p2 0 40f
-cp2_b p2_b 0 40f
 cp1d p1d 0 40f
 cp1d_b p1d_b 0 40f
 csin sin 0 40f
@@ -37,7 +35,7 @@ ccmp cmp 0 15f
 set num_threads=1
 * the RC delays and 20 ps skews need a tighter reltol than the default
 option reltol=1e-4
-save clk run flip d cmp p1 p1_b p2 p2_b p1d p1d_b sin sin_b sref sref_b dp dp_b dn dn_b vmeas#branch
+save clk run flip d cmp p1 p2 p1d p1d_b sin sin_b sref sref_b dp dp_b dn dn_b vmeas#branch
 tran 0.5n 2900n
 meas tran vsup find v(clk) at=150n
 let vh = vsup/2
@@ -110,12 +108,6 @@ while j < 10
   let reset_to_p1 = min(reset_to_p1, p1_on - cmp_off)
 
 * complements cross near the true line
-  meas tran a when v(p1)=$&vh fall=1 td=$&t_f
-  meas tran b when v(p1_b)=$&vh rise=1 td=$&t_f
-  let skew = max(skew, abs(a - b))
-  meas tran a when v(p2)=$&vh rise=1 td=$&t_f
-  meas tran b when v(p2_b)=$&vh fall=1 td=$&t_f
-  let skew = max(skew, abs(a - b))
   meas tran a when v(p1d)=$&vh fall=1 td=$&t_f
   meas tran b when v(p1d_b)=$&vh rise=1 td=$&t_f
   let skew = max(skew, abs(a - b))

@@ -23,7 +23,7 @@ rvcds vcm vcds 200
 ron vdd on 100
 roff off 0 100
 xcore vcds vrefp vrefn vcm ib_core core_inn vint vint on off
-+ on off off on on off on off off on off on off on vdd 0 integrator_core
++ on off on off on off off on off on off on vdd 0 integrator_core
 
 * column sink with a pixel in reset on its line
 vsenses isink iref 0

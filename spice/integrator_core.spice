@@ -1,7 +1,7 @@
 * Integrator core: OTA B and the switched-capacitor array, drawn as one cell
 
-.subckt integrator_core vcds vrefp vrefn vcm ibias amp_inn amp_out vint int_rst test p1 p1_b p2 p2_b p1d p1d_b
-+ sin sin_b sref sref_b dp dp_b dn dn_b vdd vss
+.subckt integrator_core vcds vrefp vrefn vcm ibias amp_inn amp_out vint int_rst
++ test p1 p2 p1d p1d_b sin sin_b sref sref_b dp dp_b dn dn_b vdd vss
 
 * OTA B
 xamplifier vcm amp_inn amp_out ibias vdd vss integrator_ota

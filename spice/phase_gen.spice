@@ -1,5 +1,5 @@
 * non-overlapping phase generator with early and late phases
-.subckt phase_gen clk run flip d p1 p1_b p2 p2_b p1d p1d_b sin sin_b sref sref_b dp dp_b dn dn_b
+.subckt phase_gen clk run flip d p1 p2 p1d p1d_b sin sin_b sref sref_b dp dp_b dn dn_b
 + cmp vdd vss
 
 * clock input
@@ -56,8 +56,9 @@ xsel_dp l2 d_q dp_n vdd vss phase_gen_nand2
 xsel_dn l2 d_qb dn_n vdd vss phase_gen_nand2
 
 * line drivers
-xdrv_p1 n1 p1 p1_b vdd vss phase_gen_driver
-xdrv_p2 n2 p2 p2_b vdd vss phase_gen_driver
+* phases 1 and 2 switch NMOS only, so they need no complement
+xdrv_p1 n1 p1 vdd vss phase_gen_inv wn=1 wp=2.5
+xdrv_p2 n2 p2 vdd vss phase_gen_inv wn=1 wp=2.5
 xdrv_p1d p1d_n p1d p1d_b vdd vss phase_gen_driver
 xdrv_sin sin_n sin sin_b vdd vss phase_gen_driver
 xdrv_sref sref_n sref sref_b vdd vss phase_gen_driver
