@@ -1,11 +1,12 @@
 conversion of one row, normal mode, with TEST raised in mid-conversion
 .param level=0.5
 * Light for the level. The column drop follows dV = pixel_gain*iph + dark_shift at each
-* corner (told apart by its supply), as measured on the schematic at 10 and
-* 90 % of full scale; the shift is the pixel's own step between auto-zero and
-* hold in the dark.
-.param pixel_gain={vdd > 1.9 ? 3.549e8 : vdd < 1.7 ? 2.751e8 : 3.165e8}
-.param dark_shift={vdd > 1.9 ? -0.0146 : vdd < 1.7 ? -0.008 : -0.0216}
+* corner (told apart by its supply) and temperature, as measured on the schematic with a
+* short run of the row up to SH at two photocurrents; the shift is the pixel's own step
+* between auto-zero and hold in the dark. At 125 C the photodiode's dark current turns it
+* positive, so a light set from the 27 C response overshoots full scale.
+.param pixel_gain={vdd > 1.9 ? (temper > 115 ? 3.824e8 : 3.682e8) : vdd < 1.7 ? (temper > 115 ? 2.745e8 : 2.756e8) : (temper > 115 ? 3.231e8 : 3.195e8)}
+.param dark_shift={vdd > 1.9 ? (temper > 115 ? 0.0361 : -0.0303) : vdd < 1.7 ? (temper > 115 ? 0.039 : -0.0111) : (temper > 115 ? 0.0368 : -0.0287)}
 .param iph={max(0,(level*0.4-dark_shift)/pixel_gain)}
 .include row.inc
 .include ../spice/column.spice
