@@ -1,4 +1,4 @@
-OTA A loop gain in the CDS stage: auto-zero and amplification, sampler as load
+OTA A loop gain in the CDS stage: auto-zero, tracking and hold, sampler as load
 
 .param vdd=1.8
 vdd vdd 0 {vdd}
@@ -50,7 +50,7 @@ it_az 0 x_az dc 0 ac 0
 * DC path for the OTA input behind Cos, open in AC
 rdc_az inn_az y_az 1g ac=1e18
 
-* amp
+* hold: SH and AZ open
 xcds_amp col vclamp vrefp vrefn vcm off off off off inn_amp y_amp vdd 0 cds_network
 xota_amp vclamp inn_amp x_amp ibias_amp vdda_amp 0 ota
 vsupply_amp vdd vdda_amp 0
@@ -69,6 +69,25 @@ it_amp 0 x_amp dc 0 ac 0
 * DC path for the OTA input behind Cos, open in AC
 rdc_amp inn_amp y_amp 1g ac=1e18
 
+* tracking: SH closed after AZ, the feedback factor at its lowest
+xcds_trk col vclamp vrefp vrefn vcm on off off off inn_trk y_trk vdd 0 cds_network
+xota_trk vclamp inn_trk x_trk ibias_trk vdda_trk 0 ota
+vsupply_trk vdd vdda_trk 0
+* bias from the reference, with OTA B and the column sink on its other outputs
+xbias_trk vdd 0 isink_trk ia_trk ibiasb_trk bias_gen
+vsense_trk ia_trk ibias_trk 0
+xsink_trk colq isink_trk 0 column_sink
+* the integrator's sampler as load, held in phase 1 with Cs on VCDS
+xsc_trk y_trk vrefp vrefn vcm binn_trk bout_trk off off on off off on on off on off off on off on off on vdd 0 sc_array
+xotb_trk vcm binn_trk bout_trk ibiasb_trk vdd 0 ota
+rdcb_trk binn_trk bout_trk 1g
+ccmp_trk bout_trk 0 20f
+* loop probe at the OTA output
+vt_trk y_trk x_trk dc 0 ac 0
+it_trk 0 x_trk dc 0 ac 0
+* DC path for the OTA input behind Cos, open in AC
+rdc_trk inn_trk y_trk 1g ac=1e18
+
 .control
 set num_threads=1
 op
@@ -81,11 +100,14 @@ print vcds_az vcds_amp
 
 alter @vt_az[acmag]=1
 alter @vt_amp[acmag]=1
+alter @vt_trk[acmag]=1
 ac dec 40 100 2g
 alter @vt_az[acmag]=0
 alter @it_az[acmag]=1
 alter @vt_amp[acmag]=0
 alter @it_amp[acmag]=1
+alter @vt_trk[acmag]=0
+alter @it_trk[acmag]=1
 ac dec 40 100 2g
 let tv_az = -ac1.v(x_az)/ac1.v(y_az)
 let ir_az = -ac2.i(vt_az)
@@ -113,12 +135,26 @@ meas ac gain_amp find adb_amp at=100
 let pm_amp = 180 + ph_amp
 let fc_amp_mhz = fc_amp/1e6
 let tau_amp_ns = 1e9/(2*pi*fc_amp)
+let tv_trk = -ac1.v(x_trk)/ac1.v(y_trk)
+let ir_trk = -ac2.i(vt_trk)
+let ti_trk = (1 - ir_trk)/ir_trk
+let t_trk = (tv_trk*ti_trk - 1)/(tv_trk + ti_trk + 2)
+let tdb_trk = db(t_trk)
+let tph_trk = 180/pi*cph(t_trk)
+let adb_trk = db(-ac1.v(x_trk)/ac1.v(inn_trk))
+meas ac fc_trk when tdb_trk=0
+meas ac ph_trk find tph_trk at=fc_trk
+meas ac gain_trk find adb_trk at=100
+let pm_trk = 180 + ph_trk
+let fc_trk_mhz = fc_trk/1e6
+let tau_trk_ns = 1e9/(2*pi*fc_trk)
 let phase_margin_deg = min(pm_az, pm_amp)
+let phase_margin_deg = min(phase_margin_deg, pm_trk)
 let tail_margin_mv = op1.tail_margin_mv
 let supply_ua = op1.supply_ua
 let ia_ua = op1.ia_ua
-print phase_margin_deg pm_az pm_amp tail_margin_mv
-print gain_az gain_amp fc_az_mhz fc_amp_mhz tau_az_ns tau_amp_ns
+print phase_margin_deg pm_az pm_amp pm_trk tail_margin_mv
+print gain_az gain_amp fc_az_mhz fc_amp_mhz fc_trk_mhz tau_az_ns tau_amp_ns tau_trk_ns
 print ia_ua supply_ua
 .endc
 .end
