@@ -21,6 +21,8 @@ xmnbs vbn2 vbn2 nbt vss sky130_fd_pr__nfet_01v8 w=0.68 l=1 nf=1 ad=0.1972 as=0.1
 * long triode device: about 0.26 V at tt, which becomes the fold nodes' voltage
 * The fold nodes reach 0.35 V at ff_hot (2.9 uA from bias_gen), where the sinks, the pair
 * cascodes and the output cascode all keep about 50 mV above VDSAT with VCDS at 0.58 V.
+* The output cascode leaves saturation below about 0.5 V there, so this cell does not suit
+* an output that swings down to 0.4 V, such as the integrator's.
 xmnbt nbt vbn2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PMOS cascode gate
