@@ -78,8 +78,8 @@ xbias_trk vdd 0 isink_trk ia_trk ibiasb_trk bias_gen
 vsense_trk ia_trk ibias_trk 0
 xsink_trk colq isink_trk 0 column_sink
 * the integrator's sampler as load, held in phase 1 with Cs on VCDS
-xsc_trk y_trk vrefp vrefn vcm binn_trk bout_trk off off on off off on on off on off off on off on off on vdd 0 sc_array
-xotb_trk vcm binn_trk bout_trk ibiasb_trk vdd 0 ota
+xcore_trk y_trk vrefp vrefn vcm ibiasb_trk binn_trk bout_trk bout_trk off off
++ on off on off on off off on off on off on vdd 0 integrator_core
 rdcb_trk binn_trk bout_trk 1g
 ccmp_trk bout_trk 0 20f
 * loop probe at the OTA output
@@ -148,13 +148,11 @@ meas ac gain_trk find adb_trk at=100
 let pm_trk = 180 + ph_trk
 let fc_trk_mhz = fc_trk/1e6
 let tau_trk_ns = 1e9/(2*pi*fc_trk)
-let phase_margin_deg = min(pm_az, pm_amp)
-let phase_margin_deg = min(phase_margin_deg, pm_trk)
 let tail_margin_mv = op1.tail_margin_mv
 let supply_ua = op1.supply_ua
 let ia_ua = op1.ia_ua
-print phase_margin_deg pm_az pm_amp pm_trk tail_margin_mv
-print gain_az gain_amp fc_az_mhz fc_amp_mhz fc_trk_mhz tau_az_ns tau_amp_ns tau_trk_ns
+print pm_az pm_amp pm_trk tail_margin_mv
+print gain_az gain_amp gain_trk fc_az_mhz fc_amp_mhz fc_trk_mhz tau_az_ns tau_amp_ns tau_trk_ns
 print ia_ua supply_ua
 .endc
 .end

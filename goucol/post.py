@@ -313,7 +313,7 @@ BENCHES = {
     "offset": offset,
     "noise": noise,
     "ota": lambda folder: loop(folder, ("p1", "p2", "rst")),
-    "cds": lambda folder: loop(folder, ("az", "amp")),
+    "cds": lambda folder: loop(folder, ("az", "amp", "trk")),
     "startup": startup,
 }
 
