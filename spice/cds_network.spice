@@ -108,7 +108,8 @@ xdaz_sum sum az_b sum vclamp sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.
 * The p-well to deep n-well junction (kit model diode_pw2dn, area 80 um2, perimeter 36 um)
 * is left out. Its series resistance scales to about 10 pOhm at this area, and in ngspice the
 * rounding across it moves VCLAMP by a few hundred uV and stops the row runs with "timestep too
-* small". Its only current is about 0.3 nA from VDD into the VCLAMP reference at ff and 105 C.
+* small". By its saturation currents it carries about 20 pA from VDD into the VCLAMP reference
+* at 105 C, which the reference supplies.
 xddn vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=224 perim=60
 xsaz_c2 c2_out az vclamp vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * C2 onto VCDS, in the loop: 1.68/0.5 N and 3.36/0.35 P, near 3 kOhm
