@@ -219,12 +219,12 @@ def startup(folder):
 
 
 BOLTZMANN = 1.380649e-23
-# nominal capacitors of the CDS network and the sampler (cap_mim_m3_1)
-C1 = C2 = COS = 400e-15
-C_TEST = 200e-15
-CS = CR = 200e-15
-# An allowance, not simulated: comparator noise reaches the input divided by 128.
+# the CDS capacitors in MIM units, and the estimates of wiring and plates on its held islands
+C1_UNITS, C2_UNITS, CT_UNITS, COS_UNITS = 4, 4, 2, 12
+SUM_PARASITIC_FF, INN_PARASITIC_FF = 63.0, 5.0
+# An allowance, not simulated: a comparator noise of 2.56 mV rms reaches the input divided by 128.
 COMPARATOR_UV = 20.0
+SECTIONS = ("column", "cds_frozen", "phase1", "phase2")
 
 
 # a device's whole contribution, not one of its noise sources (.id, .1overf, ...)
@@ -262,29 +262,52 @@ def _echoed(text, name):
     raise MeasureError(f"the noise run printed no {name}")
 
 
-def noise(folder):
-    """Input-referred noise from .noise of each sampling configuration plus the kT/C of each sampling capacitor.
+def cds_weight(unit_ff, input_ff):
+    """Weight of v(amp_inn) in what AZ freezes, referred to the input, by charge on the two islands.
 
-    This is an estimate: ngspice has no periodic noise analysis. Sampled
-    terms are taken once per sample, the photodiode's two kT/2C events on
-    the TX barrier are added because CDS can't remove them, and the noise
-    that an offset-storage capacitor holds is carried with the gain that an
-    offset there would have. OTA A's own noise while VCDS is held is
-    averaged by the 256 samples.
+    After AZ opens, the charges on amp_inn and on the summing node are fixed
+    and OTA A holds amp_inn still, so VCDS moves by (Ctotal/Cos q_inn + q_sum)/C2,
+    which is (Cos - Ctotal Cinn/Cos)/C1 per volt of amp_inn at the input.
+    """
+    c1 = C1_UNITS * unit_ff
+    cos = COS_UNITS * unit_ff
+    total = (C1_UNITS + C2_UNITS + CT_UNITS + COS_UNITS) * unit_ff + SUM_PARASITIC_FF
+    return (cos - total * (cos + input_ff + INN_PARASITIC_FF) / cos) / c1
+
+
+def island_weight(unit_ff, island_ff):
+    """Weight of v(amp_inn) in the island charge of OTA B's inverting input, over Cs."""
+    return island_ff / unit_ff
+
+
+def noise(folder):
+    """Input-referred noise from .noise at each instant that freezes noise, plus kT/C.
+
+    This is an estimate: ngspice has no periodic noise analysis. The
+    photodiode's two kT/2C events on the TX barrier are added because CDS
+    can't remove them. What AZ freezes on the CDS stage's islands is one
+    correlated sum, and OTA B's island charges in phase 1 and phase 2 are
+    fresh every cycle, so the 256 cycles average them.
     """
     log = folder / "run.log"
     if not log.exists():
         raise MeasureError(f"{log} is missing")
     text = log.read_text(errors="replace")
     sections = _noise_sections(text)
-    for name in ("column", "cds", "cds_storage", "integrator_storage"):
+    for name in SECTIONS:
         if name not in sections or sections[name][0] is None:
             raise MeasureError(f"the noise run printed no total for the {name} configuration")
-    kelvin = _echoed(text, "celsius") + 273.15
-    thermal = BOLTZMANN * kelvin
-    fd, photodiode, gain = _echoed(text, "fd_ff") * 1e-15, _echoed(text, "pd_ff") * 1e-15, _echoed(text, "follower_gain")
-    if not (1e-15 < fd < 100e-15 and 1e-15 < photodiode < 100e-15 and 0.3 < gain < 1.2):
-        raise MeasureError(f"unlikely pixel figures: FD {fd * 1e15:.3g} fF, photodiode {photodiode * 1e15:.3g} fF, follower gain {gain:.3g}")
+    thermal = BOLTZMANN * (_echoed(text, "celsius") + 273.15)
+    fd, photodiode, gain = (_echoed(text, name) for name in ("fd_ff", "pd_ff", "follower_gain"))
+    unit, input_a, island = (_echoed(text, name) for name in ("unit_ff", "input_a_ff", "island_ff"))
+    if not (1 < fd < 100 and 1 < photodiode < 100 and 0.3 < gain < 1.2):
+        raise MeasureError(f"unlikely pixel figures: FD {fd:.3g} fF, photodiode {photodiode:.3g} fF, follower gain {gain:.3g}")
+    if not (100 < unit < 300 and 5 < input_a < 300 and 2 * unit < island < 4 * unit):
+        raise MeasureError(f"unlikely capacitances: unit {unit:.3g} fF, OTA A input {input_a:.3g} fF, OTA B island {island:.3g} fF")
+    for name, value in (("weight_inn", cds_weight(unit, input_a)), ("weight_island", island_weight(unit, island))):
+        used = _echoed(text, name)
+        if abs(used - value) > 1e-4 * abs(value):
+            raise MeasureError(f"the noise run weighted with {name} = {used:.6g}, the estimate gives {value:.6g}")
 
     # the column line without the reset switch, which the hard reset and CDS take out
     total, devices = sections["column"]
@@ -292,14 +315,12 @@ def noise(folder):
     if len(reset) != 1:
         raise MeasureError(f"the pixel shows {len(reset)} reset devices in the noise run, not one")
     column = max(total ** 2 - reset[0] ** 2, 0.0) ** 0.5
-    beta_cds = C2 / (C1 + C2 + C_TEST)
     terms = {
-        "photodiode_uv": gain * (thermal * photodiode) ** 0.5 / fd,
+        "photodiode_uv": gain * (thermal * photodiode * 1e-15) ** 0.5 / (fd * 1e-15),
         "pixel_sink_uv": 2 ** 0.5 * column,
-        "cds_ktc_uv": (thermal / C1 + thermal * (C1 + C2 + C_TEST) / C1 ** 2) ** 0.5,
-        "ota_a_uv": ((sections["cds_storage"][0] / beta_cds) ** 2 + sections["cds"][0] ** 2 / measure.CYCLES) ** 0.5,
-        "ota_b_storage_uv": sections["integrator_storage"][0] * (CS + CR) / CS,
-        "sampler_uv": (2 * thermal / CS + 2 * thermal / CR) ** 0.5 / measure.CYCLES ** 0.5,
+        "sh_ktc_uv": (thermal / (C1_UNITS * unit * 1e-15)) ** 0.5,
+        "cds_frozen_uv": sections["cds_frozen"][0],
+        "ota_b_uv": (sections["phase1"][0] ** 2 + sections["phase2"][0] ** 2) ** 0.5 / measure.CYCLES ** 0.5,
     }
     terms = {name: value * 1e6 for name, value in terms.items()}
     terms["comparator_uv"] = COMPARATOR_UV

@@ -116,57 +116,60 @@ def test_main_reports_errors(tmp_path, monkeypatch, capsys):
 
 # noise estimate
 
-NOISE_LOG = """celsius = 27
-fd_ff = 10
-pd_ff = 6
-follower_gain = 0.85
-section column
-onoise_total = 3.0e-04
-onoise_total.m.xpixel.xreset.msky130_fd_pr__pfet_01v8_hvt = 2.0e-04
-onoise_total.m.xpixel.xreset.msky130_fd_pr__pfet_01v8_hvt.id = 1.9e-04
-onoise_total.m.xpixel.xfollower.msky130_fd_pr__nfet_01v8_lvt = 1.0e-04
-section cds
-onoise_total = 5.0e-05
-section cds_storage
-onoise_total = 2.0e-05
-section integrator_storage
-onoise_total = 6.0e-05
-section end
-"""
+NOISE_LOG = (synthetic.CASES / "noise_run.log").read_text()
 
 
-def test_noise_terms(tmp_path):
+def test_noise_terms_have_their_known_values(tmp_path):
     (tmp_path / "run.log").write_text(NOISE_LOG)
     terms = post.noise(tmp_path)
-    thermal = 1.380649e-23 * 300.15
-    assert terms["photodiode_uv"] == pytest.approx(0.85 * (thermal * 6e-15) ** 0.5 / 10e-15 * 1e6, rel=1e-6)
-    assert terms["pixel_sink_uv"] == pytest.approx(2 ** 0.5 * (3e-4 ** 2 - 2e-4 ** 2) ** 0.5 * 1e6, rel=1e-6)
-    assert terms["ota_b_storage_uv"] == pytest.approx(120.0, rel=1e-6)
-    assert terms["input_uv"] == pytest.approx(sum(value ** 2 for name, value in terms.items() if name != "input_uv") ** 0.5)
-    assert 400 < terms["input_uv"] < 900
+    expected = synthetic.case("noise_terms.json")["expected_uv"]
+    assert set(terms) == set(expected)
+    for name, value in expected.items():
+        assert terms[name] == pytest.approx(value, rel=1e-4), name
+
+
+def test_noise_weights_from_the_capacitances():
+    weights = synthetic.case("noise_terms.json")["weights"]
+    assert post.cds_weight(200.0, 60.0) == pytest.approx(weights["weight_inn"], rel=1e-6)
+    assert post.island_weight(200.0, 460.0) == pytest.approx(weights["weight_island"], rel=1e-6)
+    # a larger OTA input makes amp_inn count more, never less
+    assert post.cds_weight(200.0, 120.0) < post.cds_weight(200.0, 60.0) < 0
 
 
 def test_noise_is_hotter_at_105_c(tmp_path):
     (tmp_path / "run.log").write_text(NOISE_LOG)
-    cool = post.noise(tmp_path)["photodiode_uv"]
+    cool = post.noise(tmp_path)
     (tmp_path / "run.log").write_text(NOISE_LOG.replace("celsius = 27", "celsius = 105"))
-    assert post.noise(tmp_path)["photodiode_uv"] / cool == pytest.approx((378.15 / 300.15) ** 0.5)
+    hot = post.noise(tmp_path)
+    for name in ("photodiode_uv", "sh_ktc_uv"):
+        assert hot[name] / cool[name] == pytest.approx((378.15 / 300.15) ** 0.5)
+    assert hot["cds_frozen_uv"] == cool["cds_frozen_uv"]
 
 
 @pytest.mark.parametrize("cut, words", [
-    ("section integrator_storage\nonoise_total = 6.0e-05\n", "integrator_storage"),
+    ("section phase2\nonoise_total = 1.6e-04\n", "phase2"),
+    ("section cds_frozen\nonoise_total = 2.1e-04\n", "cds_frozen"),
     ("fd_ff = 10\n", "fd_ff"),
-    ("onoise_total.m.xpixel.xreset.msky130_fd_pr__pfet_01v8_hvt = 2.0e-04\n", "reset devices"),
+    ("island_ff = 460\n", "island_ff"),
+    ("weight_inn = -2.7298411\n", "weight_inn"),
+    ("onoise_total.m.xpixel.xrst.msky130_fd_pr__pfet_01v8_hvt = 2.0e-04\n", "reset devices"),
 ])
 def test_noise_fails_on_a_missing_part(tmp_path, cut, words):
+    assert cut in NOISE_LOG
     (tmp_path / "run.log").write_text(NOISE_LOG.replace(cut, ""))
     with pytest.raises(MeasureError, match=words):
         post.noise(tmp_path)
 
 
-def test_noise_rejects_unlikely_pixel_figures(tmp_path):
-    (tmp_path / "run.log").write_text(NOISE_LOG.replace("fd_ff = 10", "fd_ff = 1e-14"))
-    with pytest.raises(MeasureError, match="unlikely"):
+@pytest.mark.parametrize("old, new, words", [
+    ("fd_ff = 10", "fd_ff = 1e-14", "unlikely pixel"),
+    ("unit_ff = 200", "unit_ff = 2e-13", "unlikely capacitances"),
+    ("weight_inn = -2.7298411", "weight_inn = -2.5", "weighted with weight_inn"),
+    ("weight_island = 2.3", "weight_island = 2.0", "weighted with weight_island"),
+])
+def test_noise_rejects_unlikely_or_inconsistent_figures(tmp_path, old, new, words):
+    (tmp_path / "run.log").write_text(NOISE_LOG.replace(old, new))
+    with pytest.raises(MeasureError, match=words):
         post.noise(tmp_path)
 
 
