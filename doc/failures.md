@@ -1,10 +1,10 @@
 # Design failures
 
 Each entry is a version that did not work, what caused it, and what changed.
-Every figure is from the schematic, simulated at the corner named with the
-block's own testbench or with `signoff sim` on the row testbenches while the
-design was built. Figures of the finished design are those of the CI run in
-the README.
+Every figure is from the schematic unless it says extracted, simulated at the
+corner named with the block's own testbench or with `signoff sim` on the row
+testbenches while the design was built. Figures of the finished design are
+those of the CI run in the README.
 
 ## Pixel, sink and bias
 
@@ -12,6 +12,8 @@ the README.
 - **Sink with 1/4 bottom devices.** Strongly inverted, they put the middle node at 0.25 V, so the output was saturated only above about 0.33 V. Now 3/4 bottom devices under a 6.5/1 cascode, saturated down to about 0.16 V.
 - **Bias start-up.** A grounded-gate pfet_01v8 pull-up wasted 1.3 uA. Gated from the NMOS bias node it switched off at about 0.4 V at ss_cold and start took 4 us, and with a weaker sense device the kick stayed on at ff_hot with the outputs 18 % high. Now an lvt pull-up stack gated by the NMOS bias node with a full-size sense copy.
 - **FD leakage at ff, 105 C.** Net leakage is 0.52 pA with FD near VDD, against 0.2 pA planned. The reset switch leaks only 13 fA. The rest is the TX drain junction, which the reset switch's drain junction cancels only once FD is 0.1 V below VDD. Over the 2.4 us hold this is 0.14 mV (0.09 LSB). It is left as it is and recorded here.
+
+- **Column sink filter at 500 kOhm.** With the first RC filter on the sink's gate the column noise at ff_hot was 111 uV and the pixel and sink term 135 uV, too close to its 140 uV budget (noise bench variant). The filter is now about 1 MOhm (four res_high_po_0p35 of 250 um) and 3 pF, for 132 uV at ff_hot.
 
 ## OTA
 
@@ -21,7 +23,11 @@ the README.
 - **Gain of 59.99 dB at ff_hot and a phase 2 time constant of 15.8 ns at ss_cold, on the real bias.** The constant-gm reference gives 1.40 uA at ss_cold and 2.89 uA at ff_hot, where the OTA benches had used an ideal 2 uA. At ff_hot the fold node sat at 0.39 V and starved the output cascode, and at ss_cold the pair's gm fell with its current. The fold node is now lower and the tail larger (75 um, 13.3 uA at tt), and the benches take their bias from the bias generator.
 - **A halved reference diode to save power.** The narrow lvt device's threshold differs from the wide mirrors', so the tail came out at 10.5 uA instead of 14.8 uA. The reference diode stays at 5.64 um.
 
-## CDS network and SC array
+- **OTA A noise held on Cos (first cut).** With 5/1 sinks and no degeneration, and about 0.64 pF on the OTA output during AZ, what AZ freezes came to 840 uV at tt, 811 uV of it from the OTA (scratch noise deck with the frozen sum formed by linear VCVS). The sinks had about five times the input pair's noise power. OTA A now has its own cell with 20/2 sinks over 4.6 kOhm of poly, an 80/0.5 pair, Cos of 2.4 pF and a 4.8 pF load on VCDS during AZ: 211 uV at tt and 254 uV at ff_hot.
+- **First degenerated OTA A.** Sinks of 6/1.5 over 5 kOhm, a triode bias of L 15 and pair cascodes of 17/0.35 put the fold nodes at 0.44 V at ff_hot, with the pair cascode in triode (VDS 0.14 V against VDSAT 0.17 V) and a gain of 58 dB (cds bench). A triode bias of L 10, 20/2 sinks and 40/0.5 pair cascodes give 66.6 dB.
+- **Cos of 1.6 pF with a 3.4 pF load.** The frozen sum was 244 uV at tt and 258 uV at ff_hot, and the feedback switch's kT/C on amp_inn alone was 118 uV at tt. Cos is now 2.4 pF with a 4.8 pF load.
+- **OTA B noise held on Cos (first cut).** The 400 fF Cos held 314, 265 and 376 uV at tt, ss_cold and ff_hot when INT_RST released, which is 627 to 753 uV at the input against a 120 uV budget. The nfet_01v8 sinks gave 71 % of it (the models' excess noise factor is about 2 for that device against 0.8 for the lvt PMOS) and flicker noise 25 %. A 10 pF Cos still held 126 uV at ff_hot, because the capacitor band-limits the thermal part (64 uV) but not the sinks' flicker noise (108 uV), and a switched VINT load only adds the feedback switch's kT/C for the same total capacitance. OTA B is now offset-compensated in every cycle (phase 1 in unity gain with Cs and Cr on its inverting input), which leaves 58, 49 and 70 uV at the input (scratch noise runs of the integrator core).
+- **Dummies on the offset-compensation switches.** Half-size dummies on amp_inn and on the inner Cint plate gave -3.2 mV of VINT per cycle at tt (integrator block bench). The amp_inn dummy is on through phase 2, so its channel charge stays out of Cs, Cr and Cint, and the Cint dummy returns its charge within the cycle. Without dummies the two equal switches cancel to -0.08, +0.006 and +0.31 mV per cycle at tt, ss_cold and ff_hot.
 
 - **Integrator offset of -1.3 mV of VINT per cycle** with equal 0.84 um amplifier-side switches. Half-size dummies on the shared plate made it -7 mV, because dummies there cancel each other and can't correct an uneven charge split. The switches are now minimum size.
 - **Integrator gain error of 0.5 % at ss_cold.** The input-side gates were about 14 kOhm near 0.8 V at 1.62 V and -40 C, in series with the reference select, so phase 2 did not settle. The gates are wider, and the error of 0.2 to 0.3 % is common to input and DAC.
@@ -31,7 +37,8 @@ the README.
 
 - **VCDS drifting by 13 mV at ff_hot.** After SH opened the row was deselected and the sink pulled the column line to 0 V, which left the SH NMOS (lvt) at VGS = 0 between the held C1 plate and the column. Its subthreshold current of about 60 pA at ff and 105 C moved VCDS by 13 mV over a conversion, 5.8 LSB of error at 10 % of full scale, and by up to 34 mV at 125 C. The CDS network now parks the column line near VDD - VT through a minimum NMOS once SH is open, so the off switch sees a negative VGS.
 
-## Comparator and phase generator
+- **Junction leakage on the CDS hold nodes.** The NMOS switches and dummies on amp_inn and sum leaked 5.7 pA each into the substrate at ff_hot and 26 pA at 125 C (DC leakage bench, gmin 1e-18), which moved VCDS by 3.1 mV over the conversion at ff_hot and 14 mV at 125 C. They now sit in an isolated p-well on VCLAMP, where they leak femtoamps, and C1 = C2 = 800 fF halves what the C1 plate's 4.4 pA does to VCDS. The VCDS drift in the ff_hot rows fell from 3.6 to 0.3 mV.
+- **Kit p-well to deep n-well diode in the schematic.** With sky130_fd_pr__model__parasitic__diode_pw2dn (80 um2) between VCLAMP and VDD, a row run took three times the Newton iterations (15.0 k to 50.4 k in the first 6.6 us at tt), and with a smaller area ngspice stopped with "timestep too small" at the INT_RST edge, blaming that diode. The model's series resistance scales to about 10 pOhm at this area, and rounding across it moved VCLAMP by about 130 uV in a two-element test deck. The junction is left out of the simulated schematic; by the model's saturation currents it carries about 20 pA from VDD into the VCLAMP reference at 105 C.
 
 - **Strong comparator tail (6/0.15).** The latch decided in about 0.2 ns, in the middle of a 17 mV kick of gate charge on VINT, and 7 of 18 small decisions were wrong. The tail is now deliberately weak.
 - **Regular-threshold latch PMOS.** Both outputs sat at 0.5 to 0.7 V for about 1 ns before splitting, so the late kick steered the decision. The latch PMOS are lvt.
@@ -42,6 +49,16 @@ the README.
 
 - **FLIP latch flipping by itself.** In one of 30 mismatch samples of the offset bench, the phase generator's FLIP latch (transmission-gate input and feedback) changed state with its input held low, as its two gates handed over, and the sampler swapped phases for the rest of the run: 12 mV of offset in that sample and 2.24 mV sigma over the 30. The latch is now an input gate over a weak keeper that is always on, so x is never left without a driver; the same sample then gives 0.2 mV.
 
+- **Free-running comparator clock with the offset-compensated integrator.** While RUN was low the comparator still clocked, and its kick passed through the phase 1 feedback switch and Cs into VCDS just as SH opened. The CDS stage then held VCDS 12 mV low at ff_hot, for 6.1 and 6.4 LSB of error at 10 and 90 % of full scale. The comparator is now clocked only in the gap after a phase 2 (gated by f2), for 1.8 LSB at both ends on the same decks.
+
+## Layout of the integrator core
+
+- **Narrow n-wells.** A 0.42 um PMOS with 0.2 um of well around it made a 0.82 um well (nwell.1 in KLayout and Magic). The enclosure is now 0.25 um.
+- **Metal 3 spacing between vertical lines.** A vertical line was stretched to its 1 um minimum after the clearance test, so two lines at one x came 0.2 um apart (m3.2). The stretched length is now what gets tested.
+- **vdd shorted to vss.** The ring's top side was drawn before the top channel's tracks were counted and crossed them, joining vdd, vss, vint, int_rst and several OTA nets (LVS). The ring now encloses the top channel.
+- **Magic LU.2 and LU.3.** With one tap every fourth device, parts of the tail, mnbt and mpbt lay more than 15 um from a tap. Taps are now placed by distance, and wide devices are drawn in strips of at most about 11 um.
+- **Extracted loop half as fast in the first floorplan.** With the array on top and the input pair three rows away, the extracted phase 1 crossover was 41 MHz against 88.6 MHz on the schematic and the phase 2 time constant 11.7 ns against 7.95 ns at tt. A 0.19 fF coupling between neighbouring amp_out and amp_inn lines acted through the OTA's gain around the loop probe, so the loop gain read 56.5 dB at 100 Hz instead of 68.4 dB. The switch row now lies next to the array with the pair row right above it.
+
 ## Sequencer
 
 - **Row select released with SH.** Both changed on the edge that starts the hold, so the column line began to fall before SH had opened. RS now stays high through the hold clock.
@@ -49,6 +66,9 @@ the README.
 - **First row after reset always in normal mode.** TEST was latched only on the transition into a new row, and reset started the first row directly. Reset now parks the sequencer in the last slot of a row.
 
 ## Testbenches and simulation
+
+- **Capacitances read from an AC run with every reference driven.** The first noise deck read FD's capacitance and the follower's gain from an AC run in which VCLAMP and VCM also carried their AC values, so the CDS stage pushed the column back through C1. The follower gain read 0.82 at tt against 0.91 with the references quiet, which put the photodiode term 10 % low. The noise deck now silences the references for that run.
+- **Whole-column runs not converged in time step.** With a 10 ns step and trtol 7, ngspice stepped over the integrator's RC-delayed reset release, and the charge left on the offset-storage capacitor then depended on where the time points fell (0.04 against 0.43 mV between two rows at ss_cold, 2 counts of test-mode shift). The row decks now force 1 ns points for 150 ns after AZ falls and 300 ns after INT_RST falls, and `make convergence` compares each row deck with a 1 ns run.
 
 - **Conversion levels off target at the corners.** A photocurrent scaled from the tt response gave 405 mV instead of 360 mV at 90 % of full scale at ss_cold, which clips the code at 255. The pixel's drop follows dV = k iph + b with a dark step b of -8 to -22 mV, so the conversion bench now sets the light from k and b measured at each corner.
 
