@@ -1,10 +1,10 @@
 conversion of one row, normal mode, with TEST raised in mid-conversion
 .param level=0.5
 * Light for the level. The column drop follows dV = pixel_gain*iph + dark_shift at each
-* corner (told apart by its supply) and temperature, as measured on the schematic with a
-* short run of the row up to SH at two photocurrents; the shift is the pixel's own step
-* between auto-zero and hold in the dark. At 125 C the photodiode's dark current turns it
-* positive, so a light set from the 27 C response overshoots full scale.
+* corner (told apart by its supply) and temperature, fitted by tools/light.py from short runs
+* of this deck up to SH at two photocurrents; the shift is the pixel's own step between
+* auto-zero and hold in the dark. At 125 C the photodiode's dark current turns it positive,
+* so a light set from the 27 C response overshoots full scale.
 .param pixel_gain={vdd > 1.9 ? (temper > 115 ? 3.824e8 : 3.682e8) : vdd < 1.7 ? (temper > 115 ? 2.745e8 : 2.756e8) : (temper > 115 ? 3.231e8 : 3.195e8)}
 .param dark_shift={vdd > 1.9 ? (temper > 115 ? 0.0361 : -0.0303) : vdd < 1.7 ? (temper > 115 ? 0.039 : -0.0111) : (temper > 115 ? 0.0368 : -0.0287)}
 .param iph={max(0,(level*0.4-dark_shift)/pixel_gain)}
@@ -16,7 +16,9 @@ vvclamp vclamp_source 0 0.6
 vtest test_source 0 pwl(0 0 30u 0 30.001u {vdd})
 
 .save v(clk) v(d) v(run) v(flip) v(valid) v(code_v) v(signature_v) v(col) v(xpixel.fd) v(vcds) v(vint) v(az) v(sh)
-.tran 10n 57.8u 0 {max_step}
+* the calibration stops the run just after SH
+.param stop=57.8u
+.tran 10n {stop} 0 {max_step}
 .control
 run
 let fd = v(xpixel.fd)
