@@ -69,6 +69,25 @@ it_amp 0 x_amp dc 0 ac 0
 * DC path for the OTA input behind Cos, open in AC
 rdc_amp inn_amp y_amp 1g ac=1e18
 
+* hold with the sampler in phase 2: Cs off VCDS, the lightest load
+xcds_hld2 col vclamp vrefp vrefn vcm off off off off inn_hld2 y_hld2 vdd 0 cds_network
+xota_hld2 vclamp inn_hld2 x_hld2 ibias_hld2 vdda_hld2 0 ota
+vsupply_hld2 vdd vdda_hld2 0
+* bias from the reference, with OTA B and the column sink on its other outputs
+xbias_hld2 vdd 0 isink_hld2 ia_hld2 ibiasb_hld2 bias_gen
+vsense_hld2 ia_hld2 ibias_hld2 0
+xsink_hld2 colq isink_hld2 0 column_sink
+* the integrator's sampler in phase 2
+xcore_hld2 y_hld2 vrefp vrefn vcm ibiasb_hld2 binn_hld2 bout_hld2 bout_hld2 off off
++ off on off on off on on off on off off on vdd 0 integrator_core
+rdcb_hld2 binn_hld2 bout_hld2 1g
+ccmp_hld2 bout_hld2 0 20f
+* loop probe at the OTA output
+vt_hld2 y_hld2 x_hld2 dc 0 ac 0
+it_hld2 0 x_hld2 dc 0 ac 0
+* DC path for the OTA input behind Cos, open in AC
+rdc_hld2 inn_hld2 y_hld2 1g ac=1e18
+
 * tracking: SH closed after AZ, the feedback factor at its lowest
 xcds_trk col vclamp vrefp vrefn vcm on off off off inn_trk y_trk vdd 0 cds_network
 xota_trk vclamp inn_trk x_trk ibias_trk vdda_trk 0 ota
@@ -100,12 +119,15 @@ print vcds_az vcds_amp
 
 alter @vt_az[acmag]=1
 alter @vt_amp[acmag]=1
+alter @vt_hld2[acmag]=1
 alter @vt_trk[acmag]=1
 ac dec 40 100 2g
 alter @vt_az[acmag]=0
 alter @it_az[acmag]=1
 alter @vt_amp[acmag]=0
 alter @it_amp[acmag]=1
+alter @vt_hld2[acmag]=0
+alter @it_hld2[acmag]=1
 alter @vt_trk[acmag]=0
 alter @it_trk[acmag]=1
 ac dec 40 100 2g
@@ -135,6 +157,19 @@ meas ac gain_amp find adb_amp at=100
 let pm_amp = 180 + ph_amp
 let fc_amp_mhz = fc_amp/1e6
 let tau_amp_ns = 1e9/(2*pi*fc_amp)
+let tv_hld2 = -ac1.v(x_hld2)/ac1.v(y_hld2)
+let ir_hld2 = -ac2.i(vt_hld2)
+let ti_hld2 = (1 - ir_hld2)/ir_hld2
+let t_hld2 = (tv_hld2*ti_hld2 - 1)/(tv_hld2 + ti_hld2 + 2)
+let tdb_hld2 = db(t_hld2)
+let tph_hld2 = 180/pi*cph(t_hld2)
+let adb_hld2 = db(-ac1.v(x_hld2)/ac1.v(inn_hld2))
+meas ac fc_hld2 when tdb_hld2=0
+meas ac ph_hld2 find tph_hld2 at=fc_hld2
+meas ac gain_hld2 find adb_hld2 at=100
+let pm_hld2 = 180 + ph_hld2
+let fc_hld2_mhz = fc_hld2/1e6
+let tau_hld2_ns = 1e9/(2*pi*fc_hld2)
 let tv_trk = -ac1.v(x_trk)/ac1.v(y_trk)
 let ir_trk = -ac2.i(vt_trk)
 let ti_trk = (1 - ir_trk)/ir_trk
@@ -151,8 +186,8 @@ let tau_trk_ns = 1e9/(2*pi*fc_trk)
 let tail_margin_mv = op1.tail_margin_mv
 let supply_ua = op1.supply_ua
 let ia_ua = op1.ia_ua
-print pm_az pm_amp pm_trk tail_margin_mv
-print gain_az gain_amp gain_trk fc_az_mhz fc_amp_mhz fc_trk_mhz tau_az_ns tau_amp_ns tau_trk_ns
+print pm_az pm_amp pm_hld2 pm_trk tail_margin_mv
+print gain_az gain_amp gain_hld2 gain_trk fc_az_mhz fc_amp_mhz fc_hld2_mhz fc_trk_mhz tau_az_ns tau_amp_ns tau_hld2_ns tau_trk_ns
 print ia_ua supply_ua
 .endc
 .end

@@ -176,7 +176,11 @@ vsig sig_src 0 pwl(
 rsig sig_src inp 5k
 csig inp 0 1p
 
-xdut inp inn clk q qb vdd_dut 0 comparator
+* CLEAR pulses once after the last decision, which is a 1
+vclear clear_src 0 pwl(0 0 15800n 0 15801n {vdd} 15860n {vdd} 15861n 0)
+rclear clear_src clear 100
+
+xdut inp inn clk clear q qb vdd_dut 0 comparator
 
 * bridge input and the phase generator's d latch, plus wire
 cq q 0 12f
@@ -188,7 +192,7 @@ cqb qb 0 12f
 set num_threads=1
 * decisions at 1 mV need a tighter reltol than the default 1e-3 of 0.6 V
 option reltol=1e-4
-save clk q qb inp inn sig_src vmeas#branch
+save clk q qb inp inn sig_src clear vmeas#branch
 tran 0.5n 15900n
 meas tran vsup find v(clk) at=150n
 let vh = vsup/2
@@ -271,5 +275,9 @@ echo "kickback_mv = $&kickback_mv"
 echo "kickback_vcm_mv = $&kickback_vcm_mv"
 echo "offset_mv = $&offset_mv"
 echo "supply_ua = $&supply_ua"
+meas tran q_before_clear find v(q) at=15790n
+meas tran q_cleared find v(q) at=15850n
+let clear_works = (q_before_clear gt vh) * (q_cleared lt vh)
+echo "clear_works = $&clear_works"
 .endc
 .end

@@ -84,7 +84,7 @@ xcore_n vcds vrefp vrefn vcm ibb_n inn_n vint_n vint_n int_rst off
 xbias_n vdd 0 isink_n ia_n ibb_n bias_gen
 xsink_n colq isink_n 0 column_sink
 xspare_n vcm spare_n spare_n ia_n vdd 0 ota
-xcmp_n vint_n vcm cmp q_n qb_n vdd 0 comparator
+xcmp_n vint_n vcm cmp int_rst q_n qb_n vdd 0 comparator
 cwvint_n vint_n 0 15f
 
 * integrator, test mode with flip high, VCDS 0.7 V: d = 1 in cycle 3 only
@@ -93,7 +93,7 @@ xcore_f vcdsf vrefp vrefn vcm ibb_f inn_f vint_f vint_f int_rst on
 xbias_f vdd 0 isink_f ia_f ibb_f bias_gen
 xsink_f colq isink_f 0 column_sink
 xspare_f vcm spare_f spare_f ia_f vdd 0 ota
-xcmp_f vint_f vcm cmp q_f qb_f vdd 0 comparator
+xcmp_f vint_f vcm cmp int_rst q_f qb_f vdd 0 comparator
 cwvint_f vint_f 0 15f
 
 * CDS stage, normal mode, driving its own sampler
@@ -103,7 +103,7 @@ xcore_cn vcds_n vrefp vrefn vcm ibb_cn inn_cn vint_cn vint_cn int_rst off
 + p1 p2 p1d p1d_b p1d p1d_b p2d p2d_b dp dp_b dn dn_b vdd 0 integrator_core
 xbias_cn vdd 0 isink_cn iba_n ibb_cn bias_gen
 xsink_cn colq isink_cn 0 column_sink
-xcmp_cn vint_cn vcm cmp q_cn qb_cn vdd 0 comparator
+xcmp_cn vint_cn vcm cmp int_rst q_cn qb_cn vdd 0 comparator
 cwvint_cn vint_cn 0 15f
 
 * CDS stage, test mode: flip low for cycles 0-2, high from cycle 3
@@ -113,7 +113,7 @@ xcore_ct vcds_t vrefp vrefn vcm ibb_ct inn_ct vint_ct vint_ct int_rst on
 + p1 p2 p1d p1d_b p1d p1d_b p2d p2d_b dp dp_b dn dn_b vdd 0 integrator_core
 xbias_ct vdd 0 isink_ct iba_t ibb_ct bias_gen
 xsink_ct colq isink_ct 0 column_sink
-xcmp_ct vint_ct vcm cmp q_ct qb_ct vdd 0 comparator
+xcmp_ct vint_ct vcm cmp int_rst q_ct qb_ct vdd 0 comparator
 cwvint_ct vint_ct 0 15f
 
 .control

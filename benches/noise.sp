@@ -60,11 +60,11 @@ rhold2 hold2_inn vcds2 1e13
 * phase 1: OTA B in unity gain, Cs on VCDS, Cr on VCM
 xphase1 vcds1 vrefp vrefn vcm ib1 p1_inn p1_vint p1_vint off off
 + on off on off on off off on off on off on vdda vss integrator_core
-xcmp1 p1_vint vcm off p1_q p1_qb vdda vss comparator
+xcmp1 p1_vint vcm off off p1_q p1_qb vdda vss comparator
 * phase 2: Cint on the inverting input, Cs on VREFP, Cr on VREFP (d = 1)
 xphase2 vcds2 vrefp vrefn vcm ib2 p2_inn p2_vint p2_vint off off
 + off on off on off on on off on off off on vdda vss integrator_core
-xcmp2 p2_vint vcm off p2_q p2_qb vdda vss comparator
+xcmp2 p2_vint vcm off off p2_q p2_qb vdda vss comparator
 rphase2 p2_inn p2_vint 1e13
 * what opening the feedback switch freezes in phase 1, and opening Cint's switch in phase 2,
 * each as a charge over Cs

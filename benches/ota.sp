@@ -43,7 +43,7 @@ xotaa_p1 vcm fa_p1 fa_p1 ia_p1 vdd 0 ota
 xsink_p1 col isink_p1 0 column_sink
 * comparator on VINT, held in reset as in every configuration: its clock falls as
 * phase 1 starts and stays low through phase 2 and the reset
-xcmp_p1 y_p1 vcm off q_p1 qb_p1 vdd 0 comparator
+xcmp_p1 y_p1 vcm off off q_p1 qb_p1 vdd 0 comparator
 cq_p1 q_p1 0 10f
 cqb_p1 qb_p1 0 10f
 * VINT wire, as in the modulator
@@ -64,7 +64,7 @@ vsense_p2 ib_p2 ibias_p2 0
 xotaa_p2 vcm fa_p2 fa_p2 ia_p2 vdd 0 ota
 xsink_p2 col isink_p2 0 column_sink
 * comparator on VINT, its clock as in this configuration
-xcmp_p2 y_p2 vcm off q_p2 qb_p2 vdd 0 comparator
+xcmp_p2 y_p2 vcm off off q_p2 qb_p2 vdd 0 comparator
 cq_p2 q_p2 0 10f
 cqb_p2 qb_p2 0 10f
 * VINT wire, as in the modulator
@@ -85,7 +85,7 @@ vsense_rst ib_rst ibias_rst 0
 xotaa_rst vcm fa_rst fa_rst ia_rst vdd 0 ota
 xsink_rst col isink_rst 0 column_sink
 * comparator on VINT, its clock as in this configuration
-xcmp_rst y_rst vcm off q_rst qb_rst vdd 0 comparator
+xcmp_rst y_rst vcm off on q_rst qb_rst vdd 0 comparator
 cq_rst q_rst 0 10f
 cqb_rst qb_rst 0 10f
 * VINT wire, as in the modulator

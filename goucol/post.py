@@ -334,7 +334,7 @@ BENCHES = {
     "offset": offset,
     "noise": noise,
     "ota": lambda folder: loop(folder, ("p1", "p2", "rst")),
-    "cds": lambda folder: loop(folder, ("az", "amp", "trk")),
+    "cds": lambda folder: loop(folder, ("az", "amp", "hld2", "trk")),
     "startup": startup,
 }
 

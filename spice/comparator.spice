@@ -1,5 +1,5 @@
 * StrongARM comparator, PMOS input, with NAND set-reset latch
-.subckt comparator inp inn clk q qb vdd vss
+.subckt comparator inp inn clk clear q qb vdd vss
 
 * clock inverter, rst high resets the latch
 * 1/2 um: 0.1 ns edges into the tail and reset gates (about 8 fF)
@@ -51,16 +51,25 @@ xmbs_p setb outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 xmbr_n rstb outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmbr_p rstb outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* set-reset latch, two NAND2
-* stacked NMOS at 0.84 um match the 0.84 um PMOS
+* set-reset latch, NAND2 and NAND3
+* CLEAR (the integrator's reset) holds q low, so the decision that the first conversion cycle
+* counts and feeds back is 0, which matches the integrator's start one step below zero. The
+* latch would otherwise keep the last decision of the previous row, or an unknown one after
+* power-up. The set side carries an always-on third device so both sides pull down alike.
+* stacked NMOS at 1.26 um pull down like the 0.84 um NAND2 stacks
+xmclr_n clear_b clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmclr_p clear_b clear vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsa_p1 hold_p setb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmsa_p2 hold_p hold_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmsa_n1 hold_p setb sa vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmsa_n2 sa hold_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmsa_n1 hold_p setb sa vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xmsa_n2 sa hold_n sa2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xmsa_n3 sa2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xmsb_p1 hold_n rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmsb_p2 hold_n hold_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmsb_n1 hold_n rstb sb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmsb_n2 sb hold_p vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmsb_p3 hold_n clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmsb_n1 hold_n rstb sb vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xmsb_n2 sb hold_p sb2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xmsb_n3 sb2 clear_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 
 * output drivers
 * 0.65/1.3 um: 0.3 ns edges into 10 fF of bridge and the phase generator's latch

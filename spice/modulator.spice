@@ -4,7 +4,7 @@
 * OTA B's output and the array's VINT side are separate ports of the core, joined here
 xcore vcds vrefp vrefn vcm ibias amp_inn vint vint int_rst test
 + p1 p2 p1d p1d_b sin sin_b sref sref_b dp dp_b dn dn_b vdd vss integrator_core
-xcomparator vint vcm cmp d d_b vdd vss comparator
+xcomparator vint vcm cmp int_rst d d_b vdd vss comparator
 xphases clk run flip d p1 p2 p1d p1d_b sin sin_b sref sref_b dp dp_b dn dn_b cmp vdd vss phase_gen
 
 * wire estimates, about 60 um of line from the phase generator and the comparator
