@@ -72,6 +72,18 @@ vweight_island weight_island 0 0
 bphase1 phase1_charge 0 v=v(weight_island)*v(p1_inn) - v(xphase1.cs_in) - v(xphase1.cr_in)
 bphase2 phase2_charge 0 v=2*v(xphase2.ci_in) - v(xphase2.ci1_out) - v(xphase2.ci2_out)
 
+* C: SH about to open, with the column quiet, so that what SH freezes on the C1 plate, its own
+* switch noise and OTA A's noise at the summing node, is told apart from the column's
+vcol_quiet col_quiet 0 0.75
+xbias4 vdda vss sink4 ia4 ib4 bias_gen
+xsink4 col_bias sink4 vss column_sink
+xtrack col_quiet vclamp vrefp vrefn vcm on off off off track_inn vcds4 vdda vss cds_network
+xota_track vclamp track_inn vcds4 ia4 vdda vss ota
+rtrack track_inn vcds4 1e13
+xreset4 vcds4 vrefp vrefn vcm ib4 p4_inn p4_vint p4_vint on off
++ on off on off on off off on off on off on vdda vss integrator_core
+bsh_frozen sh_frozen 0 v=v(xtrack.c1_in) - v(xtrack.sum)
+
 * capacitances at the corner: one 200 fF MIM unit, and the inverting inputs of OTA A and of
 * OTA B's island, each driven by a current while its OTA's output is held still by 1 uF
 vunit unit 0 dc 0.6 ac 1
@@ -144,6 +156,9 @@ noise v(col) vvrst dec 20 1k 10g 1
 print all
 echo "section cds_frozen"
 noise v(cds_frozen) vvclamp dec 20 1k 10g 1
+print all
+echo "section sh_frozen"
+noise v(sh_frozen) vvclamp dec 20 1k 10g 1
 print all
 echo "section phase1"
 noise v(phase1_charge) vvcm dec 20 1k 10g 1

@@ -224,7 +224,7 @@ C1_UNITS, C2_UNITS, CT_UNITS, COS_UNITS = 4, 4, 2, 12
 SUM_PARASITIC_FF, INN_PARASITIC_FF = 63.0, 5.0
 # An allowance, not simulated: a comparator noise of 2.56 mV rms reaches the input divided by 128.
 COMPARATOR_UV = 20.0
-SECTIONS = ("column", "cds_frozen", "phase1", "phase2")
+SECTIONS = ("column", "cds_frozen", "sh_frozen", "phase1", "phase2")
 
 
 # a device's whole contribution, not one of its noise sources (.id, .1overf, ...)
@@ -286,8 +286,10 @@ def noise(folder):
     This is an estimate: ngspice has no periodic noise analysis. The
     photodiode's two kT/2C events on the TX barrier are added because CDS
     can't remove them. What AZ freezes on the CDS stage's islands is one
-    correlated sum, and OTA B's island charges in phase 1 and phase 2 are
-    fresh every cycle, so the 256 cycles average them.
+    correlated sum, SH freezes the C1 plate against the summing node (the
+    column's own part is in the pixel and sink term), and OTA B's island
+    charges in phase 1 and phase 2 are fresh every cycle, so the 256 cycles
+    average them.
     """
     log = folder / "run.log"
     if not log.exists():
@@ -318,7 +320,7 @@ def noise(folder):
     terms = {
         "photodiode_uv": gain * (thermal * photodiode * 1e-15) ** 0.5 / (fd * 1e-15),
         "pixel_sink_uv": 2 ** 0.5 * column,
-        "sh_ktc_uv": (thermal / (C1_UNITS * unit * 1e-15)) ** 0.5,
+        "sh_frozen_uv": sections["sh_frozen"][0],
         "cds_frozen_uv": sections["cds_frozen"][0],
         "ota_b_uv": (sections["phase1"][0] ** 2 + sections["phase2"][0] ** 2) ** 0.5 / measure.CYCLES ** 0.5,
     }

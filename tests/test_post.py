@@ -141,14 +141,15 @@ def test_noise_is_hotter_at_105_c(tmp_path):
     cool = post.noise(tmp_path)
     (tmp_path / "run.log").write_text(NOISE_LOG.replace("celsius = 27", "celsius = 105"))
     hot = post.noise(tmp_path)
-    for name in ("photodiode_uv", "sh_ktc_uv"):
+    for name in ("photodiode_uv",):
         assert hot[name] / cool[name] == pytest.approx((378.15 / 300.15) ** 0.5)
-    assert hot["cds_frozen_uv"] == cool["cds_frozen_uv"]
+    assert hot["cds_frozen_uv"] == cool["cds_frozen_uv"] and hot["sh_frozen_uv"] == cool["sh_frozen_uv"]
 
 
 @pytest.mark.parametrize("cut, words", [
     ("section phase2\nonoise_total = 1.6e-04\n", "phase2"),
     ("section cds_frozen\nonoise_total = 2.1e-04\n", "cds_frozen"),
+    ("section sh_frozen\nonoise_total = 1.0e-04\n", "sh_frozen"),
     ("fd_ff = 10\n", "fd_ff"),
     ("island_ff = 460\n", "island_ff"),
     ("weight_inn = -2.7298411\n", "weight_inn"),
