@@ -73,9 +73,7 @@ sums to zero over the 16 periods. The ideal signature is 127.
 
 The auto-zero switches of the CDS stage sit in an isolated p-well that is
 tied to VCLAMP, inside a deep n-well on VDD. If VCLAMP is driven while VDD
-is still low, that well's junction is forward-biased and the VCLAMP source
-feeds VDD through it (about 260 uA from a 50 Ohm source at 0.6 V, by the
-kit's diode model). VCLAMP and VCM must therefore rise with VDD or after it,
-or come from a source that limits its current. This junction is not part of
-the simulated schematic, because its kit model makes the row runs stop in
-ngspice; the figure above is from a separate small deck.
+is still low, that well's junction is forward-biased and conducts from the
+VCLAMP source into VDD. VCLAMP and VCM should therefore rise with VDD or
+after it. This junction is not part of the simulated schematic, because its
+kit model makes the row runs stop in ngspice, so no power-up run covers it.
