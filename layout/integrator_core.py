@@ -4,7 +4,6 @@
 import os
 import sys
 from pathlib import Path
-from statistics import mean
 
 try:
     import gdstk
@@ -18,7 +17,7 @@ M2, VIA2, M3, VIA3, M4 = (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
 CAPM, NSDM, PSDM, LVTN, NPC, RPM = (89, 44), (93, 44), (94, 20), (125, 44), (95, 20), (86, 20)
 BOUNDARY, M3_TEXT = (235, 4), (70, 5)
 
-PORTS = ("vcds vrefp vrefn vcm ibias amp_inn amp_out vint int_rst test p1 p1_b p2 p2_b p1d p1d_b "
+PORTS = ("vcds vrefp vrefn vcm ibias amp_inn amp_out vint int_rst test p1 p2 p1d p1d_b "
          "sin sin_b sref sref_b dp dp_b dn dn_b vdd vss").split()
 
 # The schematic's devices, one line each: model, total w, l, drawn fingers, drain, gate, source,
@@ -50,12 +49,12 @@ DEVICES = {
     "m3": ("nfet_01v8", 5, 1, 1, "fold_l", "mirror", "vss", "vss"),
     "m4": ("nfet_01v8", 5, 1, 1, "fold_r", "mirror", "vss", "vss"),
     # reset delay and local complements
-    "fb1n": ("nfet_01v8", 0.42, 0.15, 1, "int_fb_b", "rst_rc", "vss", "vss"),
-    "fb1p": ("pfet_01v8", 1, 0.15, 1, "int_fb_b", "rst_rc", "vdd", "vdd"),
+    "fb1n": ("nfet_01v8", 0.42, 0.15, 1, "int_fb_b", "int_rst", "vss", "vss"),
+    "fb1p": ("pfet_01v8", 1, 0.15, 1, "int_fb_b", "int_rst", "vdd", "vdd"),
     "fb2n": ("nfet_01v8", 0.42, 0.15, 1, "int_fb", "int_fb_b", "vss", "vss"),
     "fb2p": ("pfet_01v8", 1, 0.15, 1, "int_fb", "int_fb_b", "vdd", "vdd"),
-    "late1n": ("nfet_01v8", 0.42, 1, 1, "late_b", "int_fb", "vss", "vss"),
-    "late1p": ("pfet_01v8", 0.42, 1, 1, "late_b", "int_fb", "vdd", "vdd"),
+    "late1n": ("nfet_01v8", 0.42, 0.15, 1, "late_b", "rst_rc", "vss", "vss"),
+    "late1p": ("pfet_01v8", 1, 0.15, 1, "late_b", "rst_rc", "vdd", "vdd"),
     "late2n": ("nfet_01v8", 0.42, 0.15, 1, "int_late", "late_b", "vss", "vss"),
     "late2p": ("pfet_01v8", 1, 0.15, 1, "int_late", "late_b", "vdd", "vdd"),
     "late3n": ("nfet_01v8", 0.42, 0.15, 1, "int_late_b", "int_late", "vss", "vss"),
@@ -78,16 +77,11 @@ DEVICES = {
     "scrpp": ("pfet_01v8_lvt", 3.36, 0.35, 1, "cr_in", "dp_b", "vrefp", "vdd"),
     "scrnn": ("nfet_01v8_lvt", 1.68, 0.5, 1, "cr_in", "dn", "vrefn", "vss"),
     "scrnp": ("pfet_01v8_lvt", 3.36, 0.35, 1, "cr_in", "dn_b", "vrefn", "vdd"),
-    # amplifier-side plates
-    "s1cs": ("nfet_01v8_lvt", 0.42, 0.5, 1, "cs_amp", "p1", "vcm", "vss"),
-    "s2cs": ("nfet_01v8_lvt", 0.42, 0.5, 1, "cs_amp", "p2", "sum", "vss"),
-    "s1cr": ("nfet_01v8_lvt", 0.42, 0.5, 1, "cr_amp", "p1", "vcm", "vss"),
-    "s2cr": ("nfet_01v8_lvt", 0.42, 0.5, 1, "cr_amp", "p2", "sum", "vss"),
-    # reset and Cint switches
-    "srst_fb": ("nfet_01v8_lvt", 0.84, 0.5, 1, "vint", "int_fb", "amp_inn", "vss"),
-    "drst_fb": ("nfet_01v8_lvt", 0.42, 0.56, 1, "amp_inn", "int_fb_b", "amp_inn", "vss"),
-    "srst_sum": ("nfet_01v8_lvt", 0.84, 0.5, 1, "sum", "int_late", "vcm", "vss"),
-    "drst_sum": ("nfet_01v8_lvt", 0.42, 0.5, 1, "sum", "int_late_b", "sum", "vss"),
+    # switches at the inverting input
+    "sfb": ("nfet_01v8_lvt", 0.84, 0.5, 1, "vint", "p1", "amp_inn", "vss"),
+    "sci": ("nfet_01v8_lvt", 0.84, 0.5, 1, "ci_in", "p2", "amp_inn", "vss"),
+    "srst_ci": ("nfet_01v8_lvt", 0.84, 0.5, 1, "ci_in", "int_fb", "amp_inn", "vss"),
+    # Cint outer plates
     "srst_c1": ("nfet_01v8_lvt", 0.84, 0.5, 1, "ci1_out", "int_late", "vcm", "vss"),
     "srst_c2": ("nfet_01v8_lvt", 0.84, 0.5, 1, "ci2_out", "int_late", "vrefn", "vss"),
     "sint1n": ("nfet_01v8_lvt", 1.68, 0.5, 1, "ci1_out", "int_late_b", "vint", "vss"),
@@ -97,29 +91,42 @@ DEVICES = {
 }
 
 # Rows above the capacitor array, bottom up. A flipped row has its gates on top, so that its sources
-# and drains face the row below: the switch row faces the array. "pair" is the input pair strip.
+# and drains face the row below: the switch row faces the array. "pair" is the input pair strip and
+# "summing" the strip of the three switches at the inverting input. The Cs plate switches stand on
+# its left and the Cr plate switches on its right, each side in the same order outwards. Next to the
+# summing strip come the Cint switches, whose gates are still during a conversion.
 ROWS = [
-    (True, ["inv_testp", "fb1p", "fb2p", "late1p", "late2p", "late3p", "ssel_pp", "ssel_mp", "ssinp", "ssrefp",
-            "inv_testn", "fb1n", "fb2n", "late1n", "late2n", "late3n", "ssel_pn", "ssel_mn", "ssinn", "ssrefn",
-            "srst_fb", "drst_fb", "s1cs", "s2cs", "srst_sum", "drst_sum", "s2cr", "s1cr",
-            "srst_c1", "srst_c2", "sint1n", "sint2n", "scrmn", "scrpn", "scrnn",
-            "sint1p", "sint2p", "scrmp", "scrpp", "scrnp"]),
+    (True, ["inv_testn", "fb1n", "fb2n", "late1n", "late2n", "late3n",
+            "inv_testp", "fb1p", "fb2p", "late1p", "late2p", "late3p",
+            "ssel_pp", "ssel_mp", "ssrefp", "ssinp", "sint1p",
+            "ssel_pn", "ssel_mn", "ssrefn", "ssinn", "sint1n", "srst_c1", "summing",
+            "srst_c2", "sint2n", "scrmn", "scrpn", "scrnn",
+            "sint2p", "scrmp", "scrpp", "scrnp"]),
     (False, ["mpbs", "m9", "m11", "pair", "m12", "m10", "mbc"]),
     (False, ["mnbt", "mnbs", "mb0", "mb1", "mb3", "mb4", "m3", "m5", "m6", "m4"]),
     (False, ["mpbt", "mp2", "mp1", "m7", "m0", "m8"]),
 ]
-# The single capacitors and the delay resistor stand right of the rows, left to right, each wired
-# down into the channel below the row given here (rows counted from 1 above the array).
-PASSIVES = [("load", 2), ("delay", 2), ("resistor", 2)]
+# The delay resistor stands right of the rows, wired down into the channel below the row given here
+# (rows counted from 1 above the array).
+PASSIVES = [("resistor", 1)]
 
-# MIM units of 200 fF inside a ring of dummies, rows listed from the one farthest from the switches (the
-# row next to them comes last), point-symmetric about the centre: (name, top plate, bottom plate)
+# MIM units of 200 fF in one row inside a ring of dummies, left to right: (name, top plate, bottom
+# plate), and the lanes in the gaps between them, which run to the switch row. Cs and Cr meet on one
+# amp_inn lane in the middle, which goes straight up to the summing strip and the input pair. The
+# delay capacitor takes the ring's corner next to the resistor, where no active unit sees it.
 UNIT = 9.85
-ARRAY = [[("cs", "cs_amp", "cs_in"), ("cint1", "sum", "ci1_out"), ("cos_0", "amp_inn", "sum")],
-         [("cos_1", "amp_inn", "sum"), ("cint2", "sum", "ci2_out"), ("cr", "cr_amp", "cr_in")]]
-LOAD_CAP = (4.32, "vint", "vss")
-DELAY_CAP = (12, "rst_rc", "vss")
-DELAY_RES = (0.35, 200, 8, "int_rst", "rst_rc")  # width, length, straight segments in series, ends
+ARRAY = [("cint1", "ci_in", "ci1_out"), ("cs", "amp_inn", "cs_in"),
+         ("cr", "amp_inn", "cr_in"), ("cint2", "ci_in", "ci2_out")]
+LANES = [("ci1_out", "ci_in"), ("cs_in", "amp_inn", "cr_in"), ("ci_in", "ci2_out")]
+DELAY_CAP = ("rst_rc", "vss")
+DELAY_RES = (0.35, 297, 12, "int_fb", "rst_rc")  # width, length, straight segments in series, ends
+
+# Tracks of these nets come first in their bands, nearest the row below, and of these last, nearest
+# the row above, one spare track away from the others. The switch wires of the output side and of
+# the inverting input stay short, amp_inn's only neighbour is ci_in, which joins it in phase 2, and
+# the p1 and p2 gate wires beside the amp_inn spine are short and nearly alike.
+FIRST = ("p2", "p1")
+LAST = ("ci2_out", "ci1_out", "vint", "ci_in", "amp_inn")
 
 SD = 0.36  # source and drain strips between gates
 PITCH = 0.6  # routing tracks
@@ -135,6 +142,10 @@ class Drawing:
 
     def __init__(self):
         self.boxes, self.terminals, self.labels = [], [], []
+        self.places = {}  # x span of each device or lane, for lining blocks up
+
+    def left(self):
+        return min(box[1] for box in self.boxes)
 
     def box(self, layer, x0, y0, x1, y1):
         self.boxes.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
@@ -285,19 +296,33 @@ def pair_strip(fingers):
     return model, length, snap(width / fingers), drains, gates, body
 
 
+def summing_strip():
+    """sfb, sci and srst_ci in one strip: vint, p1, amp_inn, p2, ci_in, int_fb, amp_inn.
+
+    sfb and sci share an amp_inn strip, so that the two switches whose charge must cancel see the
+    same junction. amp_inn leaves by the outer strip, next to the strip's own body tap and away
+    from the p1 and p2 gate wires."""
+    model, _, length, __, vint, p1, amp_inn, body = DEVICES["sfb"]
+    ci_in, p2, int_fb = DEVICES["sci"][4], DEVICES["sci"][5], DEVICES["srst_ci"][5]
+    return model, length, DEVICES["sfb"][1], [vint, amp_inn, ci_in, amp_inn], [p1, p2, int_fb], body
+
+
 def strip_of(name):
-    return pair_strip(DEVICES["m1"][3]) if name == "pair" else device_strip(name)
+    if name == "pair":
+        return pair_strip(DEVICES["m1"][3])
+    return summing_strip() if name == "summing" else device_strip(name)
 
 
 def draw_row(d, names, y):
     """Devices side by side. Neighbours on one well or on the substrate share body taps, placed so
     that no diffusion is more than about 11 um from one; wide devices are drawn in several strips."""
-    strips = []
+    strips, owners = [], []
     for name in names:
         model, length, height, drains, gates, body = strip_of(name)
         most = max(1, int((11.0 - SD) / (SD + length)))
         for first in range(0, len(gates), most):
             strips.append((model, length, height, drains[first:first + most + 1], gates[first:first + most], body))
+            owners.append(name)
     groups = [(model[:4], body) for model, _, __, ___, ____, body in strips]
     widths = [(len(gates) + 1) * SD + len(gates) * length for _, length, __, ___, gates, ____ in strips]
     x, start, tapped = 0.0, 0.0, True
@@ -316,9 +341,11 @@ def draw_row(d, names, y):
                 d.box(NWELL, x, y - 0.25, x + gap, y + max(0.42, min(height, before[2])) + 0.25)
             x += gap
         start = x if tapped else start
-        tapped = (n + 1 == len(strips) or groups[n + 1] != groups[n]
+        tapped = (n + 1 == len(strips) or groups[n + 1] != groups[n] or owners[n] == "summing"
                   or x + widths[n] + 0.35 + widths[n + 1] - start > 11.0)
-        x = mos(d, x, y, model, length, height, drains, gates, body, tapped)
+        left, x = x, mos(d, x, y, model, length, height, drains, gates, body, tapped)
+        low, high = d.places.get(owners[n], (left, left + widths[n]))
+        d.places[owners[n]] = (min(low, left), max(high, left + widths[n]))
     return x
 
 
@@ -332,38 +359,34 @@ def mim(d, x, y, side):
             d.square(VIA3, cx, cy, 0.2)
 
 
-def lanes(d, x, y, side, top, bottom, lane_x, top_x):
-    """Metal 3 lanes down from a capacitor on its right: the bottom plate by a metal 3 tab, the top
-    plate by a metal 4 tab and via 3."""
-    middle = y + side / 2
-    d.box(M3, x + side, middle - 1.5, lane_x + 0.2, middle - 0.5)
-    d.terminal(bottom, lane_x, middle - 0.5, "down", M3, 0.4)
-    d.box(M4, x + side - 0.5, middle + 0.5, top_x + 0.3, middle + 1.5)
-    d.square(VIA3, top_x, middle + 1.0, 0.2)
-    d.terminal(top, top_x, middle + 1.5, "down", M3, 0.4)
-
-
 def draw_array(d):
-    """The active units inside a ring of dummies, wired down in the gaps right of each unit column."""
-    plate, depth, width = UNIT + 0.28, len(ARRAY), len(ARRAY[0])
-    lane_gap = 2.6 + 1.6 * depth
-    columns = [1.5, 3.0 + plate]
-    for _ in range(width):
-        columns.append(columns[-1] + plate + lane_gap)
-    rows = [3.0 + n * (plate + 1.5) for n in range(depth + 2)]  # bottom up
+    """The active units in one row inside a ring of dummies, wired down by the lanes between them."""
+    plate, count = UNIT + 0.28, len(ARRAY)
+    gaps = [1.5] + [3.0 + 0.8 * (len(lanes) - 1) for lanes in LANES] + [1.5]
+    columns = [1.5]
+    for gap in gaps:
+        columns.append(columns[-1] + plate + gap)
+    rows = [3.0 + n * (plate + 1.5) for n in range(3)]  # bottom up: the side facing the switches first
     frame_left, frame_right = -0.6, columns[-1] + plate + 1.5
     frame_top, bar = rows[-1] + plate + 1.5, 0.5
 
     # dummy ring, both plates on vss
     for c, px in enumerate(columns):
         for r, py in enumerate(rows):
-            if 0 < c <= width and 0 < r <= depth:
+            if 0 < c <= count and r == 1:
                 continue
             mim(d, px + 0.14, py + 0.14, UNIT)
             cx, cy = px + plate / 2, py + plate / 2
+            if (c, r) == (count + 1, 0):
+                # the delay capacitor: its top plate down to the channel, its bottom plate on the frame
+                d.box(M3, px + plate, cy - 0.5, frame_right + 0.6, cy + 0.5)
+                d.box(M4, cx - 0.5, py - 1.7, cx + 0.5, py + 0.5)
+                d.square(VIA3, cx, py - 1.45, 0.2)
+                d.terminal(DELAY_CAP[0], cx, py - 1.25, "down", M3, 0.4)
+                continue
             if c == 0:
                 tab, via = (frame_left, cy - 0.5, px, cy + 0.5), (px - 0.75, cy)
-            elif c == width + 1:
+            elif c == count + 1:
                 tab, via = (px + plate, cy - 0.5, frame_right + 0.6, cy + 0.5), (px + plate + 0.75, cy)
             elif r:
                 tab, via = (cx - 0.5, py + plate, cx + 0.5, frame_top + 0.6), (cx, py + plate + 0.75)
@@ -382,14 +405,33 @@ def draw_array(d):
         d.square(VIA2, fx + 0.3, bar + 0.25, 0.2)
     d.terminal("vss", frame_left + 0.3, bar, "down", M3, 0.6)
 
-    # active units: a lower row's lanes run nearer the plates, so that no tab crosses them
-    for r, units in enumerate(ARRAY):
-        py = rows[depth - r]
-        for c, (_, top, bottom) in enumerate(units):
-            px = columns[c + 1]
-            mim(d, px + 0.14, py + 0.14, UNIT)
-            first = px + plate + 1.5 + 1.6 * (depth - 1 - r)
-            lanes(d, px, py, plate, top, bottom, first, first + 0.8)
+    # lanes, from their tabs down to the channel
+    py = rows[1]
+    middle = py + plate / 2
+    reach = {}
+    for g, lanes in enumerate(LANES):
+        for n, net in enumerate(lanes):
+            reach[g, net] = columns[g + 1] + plate + 1.5 + 0.8 * n
+            d.places[(g, net)] = (reach[g, net], reach[g, net])
+
+    # active units: the bottom plate by a metal 3 tab to the lane next to it, the top plate by a
+    # metal 4 tab over the bottom lane and a via 3
+    for a, (_, top, bottom) in enumerate(ARRAY):
+        px = columns[a + 1]
+        mim(d, px + 0.14, py + 0.14, UNIT)
+        sides = [(g, edge) for g, edge in ((a - 1, px), (a, px + plate)) if 0 <= g < len(LANES)]
+        for g, edge in sides:
+            x = reach.get((g, bottom))
+            if x is not None:
+                d.box(M3, edge, middle - 1.5, x + (0.2 if x > edge else -0.2), middle - 0.5)
+            x = reach.get((g, top))
+            if x is not None:
+                inner = edge - 0.5 if x > edge else edge + 0.5
+                d.box(M4, inner, middle + 0.5, x + (0.3 if x > edge else -0.3), middle + 1.5)
+                d.square(VIA3, x, middle + 1.0, 0.2)
+    for (g, net), x in reach.items():
+        top = any(net == unit[1] for unit in ARRAY)
+        d.terminal(net, x, middle + (1.5 if top else -0.5), "down", M3, 0.4)
 
 
 def draw_resistor(d, x, y):
@@ -421,14 +463,9 @@ def draw_resistor(d, x, y):
 
 
 def draw_passive(name):
-    """The delay resistor or one single capacitor, wired down from its lower edge."""
+    """The delay resistor, wired down from its lower edge."""
     d = Drawing()
-    if name == "resistor":
-        draw_resistor(d, 0, 0)
-    else:
-        side, top, bottom = DELAY_CAP if name == "delay" else LOAD_CAP
-        mim(d, 0.14, 0.14, side)
-        lanes(d, 0, 0, side + 0.28, top, bottom, side + 0.28 + 1.5, side + 0.28 + 2.3)
+    draw_resistor(d, 0, 0)
     return d
 
 
@@ -446,10 +483,24 @@ def main(out):
         blocks.append(row)
     passives = [(draw_passive(name), row) for name, row in PASSIVES]
 
+    # the amp_inn lane, the summing strip's amp_inn strip and the input pair line up
+    def centre(block, name):
+        low, high = block.places[name]
+        return (low + high) / 2
+
+    axis = blocks[1].places["summing"][1] - SD / 2
+    shifts = [axis - centre(array, (1, "amp_inn")), 0.0, axis - centre(blocks[2], "pair")]
+    shifts += [axis - (block.left() + block.right()) / 2 for block in blocks[3:]]
+    least = min(shift + block.left() for shift, block in zip(shifts, blocks))
+    shifts = [shift - least for shift in shifts]
+
     # channel k lies between blocks k - 1 and k: a lower band of tracks for the wires coming up from
-    # below and an upper band for those coming down
+    # below and an upper band for those coming down. The array's lanes are on metal 3, clear of the
+    # switch row's metal 1, so both use one band.
     def band(block, way):
-        return (block + 1, "low") if way == "up" else (block, "up")
+        if way == "up":
+            return (block + 1, "up" if block == 0 else "low")
+        return (block, "up")
 
     nets = {}
     for number, block in enumerate(blocks):
@@ -463,14 +514,19 @@ def main(out):
         if k:
             y += 0.8
             for half in ("low", "up"):
-                for net in sorted(nets.get((k, half), ())):
-                    tracks[k, half, net] = y
+                here = nets.get((k, half), set())
+                first = [net for net in FIRST if net in here]
+                last = [net for net in LAST if net in here]
+                middle = sorted(here - set(first) - set(last))
+                for net in first + middle + ([None] if last and first + middle else []) + last:
+                    if net:
+                        tracks[k, half, net] = y
                     y += PITCH
                 y += 0.6
             y += 0.2
         if k < len(blocks):
             bottoms.append(y)
-            placed = d.add(blocks[k], 0, y - blocks[k].bottom())
+            placed = d.add(blocks[k], shifts[k], y - blocks[k].bottom())
             wires += [(band(k, terminal[3]), terminal) for terminal in placed]
             y += blocks[k].top() - blocks[k].bottom()
     # each passive clears the rows beside it and the rows whose channel tracks it reaches
@@ -481,7 +537,8 @@ def main(out):
         y1 = y0 + passive.top() - passive.bottom()
         near = [k for k, (b0, b1) in enumerate(spans)
                 if b0 < y1 and y0 < b1 or 0 < k and spans[k - 1][1] < y1 and y0 < b0]
-        x0 = max([blocks[k].right() + 2.5 for k in near] + [b + 1.0 for a, b, c, e in obstacles if c < y1 and y0 < e])
+        x0 = max([shifts[k] + blocks[k].right() + 2.5 for k in near]
+                 + [b + 1.0 for a, b, c, e in obstacles if c < y1 and y0 < e])
         wires += [((row, "up"), terminal) for terminal in d.add(passive, x0, y0 - passive.bottom())]
         obstacles.append((x0 - 1.0, x0 + passive.right() + 1.0, y0 - 1.0, y1 + 1.0))
     right, top = max(box[3] for box in d.boxes), max(max(box[4] for box in d.boxes), y)
@@ -493,24 +550,35 @@ def main(out):
             d.box(M3, *box)
         d.label(net, x0 + 1, (x0 + y1) / 2)
 
-    # one vertical metal 3 spine per net, clear of the lanes and of other spines
+    # a vertical metal 3 spine for each net on several tracks and for each port, clear of the lanes
+    # and of other spines, and well clear of amp_inn's; a net's own lane may serve as its spine
     by_net = {}
     for (k, half), terminal in wires:
         by_net.setdefault(terminal[0], {}).setdefault((k, half), []).append(terminal)
-    taken = [(x, min(y, tracks[k, half, net]), max(y, tracks[k, half, net]))
+    taken = [(net, x, min(y, tracks[k, half, net]), max(y, tracks[k, half, net]))
              for (k, half), (net, x, y, _, layer, __) in wires if layer == M3]
     spines = {}
     for net in sorted(set(by_net) - {"vdd", "vss"} | set(PORTS) - {"vdd", "vss"},
                       key=lambda net: (-len(by_net.get(net, ())), net)):
+        if len(by_net.get(net, ())) == 1 and net not in PORTS:
+            continue
+        ends = [t for ends in by_net.get(net, {}).values() for t in ends] or [(net, right / 2)]
+        spans = [(min(t[1] for t in group), max(t[1] for t in group)) for group in by_net.get(net, {}).values()]
         ys = [tracks[k, half, net] for k, half in by_net.get(net, ())] or [bottoms[-1] - 2.0]
-        xs = [t[1] for ends in by_net.get(net, {}).values() for t in ends] or [right / 2]
-        y0, want = min(ys) - 0.2, mean(xs)
-        y1 = max(max(ys) + 0.2, y0 + 1.0)
-        slots = sorted((1.0 + 0.8 * n for n in range(int((right - 2.0) / 0.8))), key=lambda slot: abs(slot - want))
+        y0, y1 = min(ys) - 0.2, max(max(ys) + 0.2, min(ys) + 0.8)
+        lanes = {t[1] for t in ends if len(t) > 4 and t[4] == M3}
+
+        def cost(slot):
+            """Track length added, then own lanes first, then nearness to a terminal."""
+            added = sum(max(0.0, low - slot, slot - high) for low, high in spans)
+            return round(added, 3), slot not in lanes, min(abs(slot - t[1]) for t in ends)
+
+        slots = sorted(lanes | {1.0 + 0.8 * n for n in range(int((right - 2.0) / 0.8))}, key=cost)
         slot = next(slot for slot in slots
-                    if all(abs(slot - x) >= 0.8 or y0 > b + 0.6 or y1 < a - 0.6 for x, a, b in taken)
+                    if all(other == net and slot == x or abs(slot - x) >= (2.0 if "amp_inn" in (net, other) else 0.8)
+                           or y0 > b + 0.6 or y1 < a - 0.6 for other, x, a, b in taken)
                     and not any(a < slot < b and y0 < e and c < y1 for a, b, c, e in obstacles))
-        taken.append((slot, y0, y1))
+        taken.append((net, slot, y0, y1))
         spines[net] = slot
         d.box(M3, slot - 0.2, y0, slot + 0.2, y1)
         if net in PORTS:
@@ -520,10 +588,11 @@ def main(out):
     for net, halves in by_net.items():
         for (k, half), ends in halves.items():
             ty = tracks[k, half, net]
-            reach = ring[net][0] + 1 if net in ring else spines[net]
-            xs = [t[1] for t in ends] + [reach]
+            reach = ring[net][0] + 1 if net in ring else spines.get(net)
+            xs = [t[1] for t in ends] + ([] if reach is None else [reach])
             d.box(M2, min(xs) - 0.3, ty - 0.17, max(xs) + 0.3, ty + 0.17)
-            d.square(VIA2, reach, ty, 0.2)
+            if reach is not None:
+                d.square(VIA2, reach, ty, 0.2)
             for _, x, y, way, layer, width in ends:
                 over = 0.17 if layer == M1 else 0.2
                 d.box(layer, x - width / 2, y, x + width / 2, ty + over if way == "up" else ty - over)
