@@ -121,12 +121,13 @@ LANES = [("ci1_out", "ci_in"), ("cs_in", "amp_inn", "cr_in"), ("ci_in", "ci2_out
 DELAY_CAP = ("rst_rc", "vss")
 DELAY_RES = (0.35, 297, 12, "int_fb", "rst_rc")  # width, length, straight segments in series, ends
 
-# Tracks of these nets come first in their bands, nearest the row below, and of these last, nearest
-# the row above, one spare track away from the others. The switch wires of the output side and of
-# the inverting input stay short, amp_inn's only neighbour is ci_in, which joins it in phase 2, and
-# the p1 and p2 gate wires beside the amp_inn spine are short and nearly alike.
-FIRST = ("p2", "p1")
-LAST = ("ci2_out", "ci1_out", "vint", "ci_in", "amp_inn")
+# Tracks placed first in their bands (nearest the row below) and last (nearest the row above, after
+# one spare track; None is a spare track too). The switch wires of the output side and of the
+# inverting input stay short, amp_inn's only neighbour is ci_in, which joins it in phase 2, a spare
+# track keeps the output side off ci_in, and the p1 and p2 gate wires beside the amp_inn spine are
+# short and nearly alike, as is the int_fb gate wire, whose edge would set the reset level off.
+FIRST = ("p2", "p1", "int_fb")
+LAST = ("ci2_out", "ci1_out", "vint", None, "ci_in", "amp_inn")
 
 SD = 0.36  # source and drain strips between gates
 PITCH = 0.6  # routing tracks
@@ -516,7 +517,7 @@ def main(out):
             for half in ("low", "up"):
                 here = nets.get((k, half), set())
                 first = [net for net in FIRST if net in here]
-                last = [net for net in LAST if net in here]
+                last = [net for net in LAST if net in here or net is None and here & set(LAST[:LAST.index(None)])]
                 middle = sorted(here - set(first) - set(last))
                 for net in first + middle + ([None] if last and first + middle else []) + last:
                     if net:
@@ -575,7 +576,7 @@ def main(out):
 
         slots = sorted(lanes | {1.0 + 0.8 * n for n in range(int((right - 2.0) / 0.8))}, key=cost)
         slot = next(slot for slot in slots
-                    if all(other == net and slot == x or abs(slot - x) >= (2.0 if "amp_inn" in (net, other) else 0.8)
+                    if all(other == net and slot == x or abs(slot - x) >= (3.0 if "amp_inn" in (net, other) else 0.8)
                            or y0 > b + 0.6 or y1 < a - 0.6 for other, x, a, b in taken)
                     and not any(a < slot < b and y0 < e and c < y1 for a, b, c, e in obstacles))
         taken.append((net, slot, y0, y1))
