@@ -112,12 +112,14 @@ PASSIVES = [("resistor", 1)]
 
 # MIM units of 200 fF in one row inside a ring of dummies, left to right: (name, top plate, bottom
 # plate), and the lanes in the gaps between them, which run to the switch row. Cs and Cr meet on one
-# amp_inn lane in the middle, which goes straight up to the summing strip and the input pair. The
-# delay capacitor takes the ring's corner next to the resistor, where no active unit sees it.
+# amp_inn lane in the middle, which goes straight up to the summing strip and the input pair. The vss
+# lanes keep ci_in off the bottom plates of Cs and Cr: a coupling to cr_in would carry the previous
+# decision into the next one. The delay capacitor takes the ring's corner next to the resistor,
+# where no active unit sees it.
 UNIT = 9.85
 ARRAY = [("cint1", "ci_in", "ci1_out"), ("cs", "amp_inn", "cs_in"),
          ("cr", "amp_inn", "cr_in"), ("cint2", "ci_in", "ci2_out")]
-LANES = [("ci1_out", "ci_in"), ("cs_in", "amp_inn", "cr_in"), ("ci_in", "ci2_out")]
+LANES = [("ci1_out", "ci_in", "vss"), ("cs_in", "amp_inn", "cr_in"), ("vss", "ci_in", "ci2_out")]
 DELAY_CAP = ("rst_rc", "vss")
 DELAY_RES = (0.35, 297, 12, "int_fb", "rst_rc")  # width, length, straight segments in series, ends
 
@@ -406,14 +408,19 @@ def draw_array(d):
         d.square(VIA2, fx + 0.3, bar + 0.25, 0.2)
     d.terminal("vss", frame_left + 0.3, bar, "down", M3, 0.6)
 
-    # lanes, from their tabs down to the channel
+    # lanes, from their tabs down to the channel; shields from the bar to the frame
     py = rows[1]
     middle = py + plate / 2
     reach = {}
     for g, lanes in enumerate(LANES):
         for n, net in enumerate(lanes):
-            reach[g, net] = columns[g + 1] + plate + 1.5 + 0.8 * n
-            d.places[(g, net)] = (reach[g, net], reach[g, net])
+            x = columns[g + 1] + plate + 1.5 + 0.8 * n
+            if net == "vss":
+                d.box(M3, x - 0.2, bar, x + 0.2, frame_top + 0.6)
+                d.square(VIA2, x, bar + 0.25, 0.2)
+                continue
+            reach[g, net] = x
+            d.places[(g, net)] = (x, x)
 
     # active units: the bottom plate by a metal 3 tab to the lane next to it, the top plate by a
     # metal 4 tab over the bottom lane and a via 3
