@@ -123,11 +123,10 @@ LANES = [("ci1_out", "ci_in", "vss"), ("cs_in", "amp_inn", "cr_in"), ("vss", "ci
 DELAY_CAP = ("rst_rc", "vss")
 DELAY_RES = (0.35, 297, 12, "int_fb", "rst_rc")  # width, length, straight segments in series, ends
 
-# Tracks placed first in their bands (nearest the row below) and last (nearest the row above, after
-# one spare track; None is a spare track too). The switch wires of the output side and of the
-# inverting input stay short, amp_inn's only neighbour is ci_in, which joins it in phase 2, a spare
-# track keeps the output side off ci_in, and the p1 and p2 gate wires beside the amp_inn spine are
-# short and nearly alike, as is the int_fb gate wire, whose edge would set the reset level off.
+# Tracks that go first in their bands, next to the row below, and last, next to the row above after
+# a spare track (None marks another spare). The p1, p2 and int_fb gate wires beside the amp_inn spine
+# stay short, so that the p1 and p2 couplings to amp_inn nearly cancel. amp_inn's only neighbour is
+# ci_in, which joins it in phase 2, and the output side keeps a track away from ci_in.
 FIRST = ("p2", "p1", "int_fb")
 LAST = ("ci2_out", "ci1_out", "vint", None, "ci_in", "amp_inn")
 
