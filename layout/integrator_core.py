@@ -469,7 +469,7 @@ def draw_resistor(d, x, y):
     return right + 0.3
 
 
-def draw_passive(name):
+def draw_delay_resistor():
     """The delay resistor, wired down from its lower edge."""
     d = Drawing()
     draw_resistor(d, 0, 0)
@@ -488,7 +488,7 @@ def main(out):
         if flipped:
             row.flip()
         blocks.append(row)
-    passives = [(draw_passive(name), row) for name, row in PASSIVES]
+    passives = [(draw_delay_resistor(), row) for _, row in PASSIVES]
 
     # the amp_inn lane, the summing strip's amp_inn strip and the input pair line up
     def centre(block, name):

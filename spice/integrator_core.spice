@@ -36,7 +36,7 @@ xfb1n int_fb_b int_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1
 xfb1p int_fb_b int_rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.36 as=0.36 pd=2.72 ps=2.72
 xfb2n int_fb int_fb_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
 xfb2p int_fb int_fb_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.36 as=0.36 pd=2.72 ps=2.72
-* 275 kOhm and one 200 fF unit: about 40 ns at tt
+* about 330 kOhm and one 200 fF unit: int_late follows about 40 ns after int_fb at tt
 xrdelay int_fb rst_rc vss sky130_fd_pr__res_high_po_0p35 l=297
 xcdelay rst_rc vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xlate1n late_b rst_rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
