@@ -5,9 +5,12 @@ conversion of one row, normal mode, with TEST raised in mid-conversion
 * of this deck up to SH at two photocurrents; the shift is the pixel's own step between
 * auto-zero and hold in the dark. At 125 C the photodiode's dark current turns it positive,
 * so a light set from the 27 C response overshoots full scale.
-.param pixel_gain={vdd > 1.9 ? (temper > 115 ? 3.824e8 : 3.682e8) : vdd < 1.7 ? (temper > 115 ? 2.745e8 : 2.756e8) : (temper > 115 ? 3.231e8 : 3.195e8)}
-.param dark_shift={vdd > 1.9 ? (temper > 115 ? 0.0361 : -0.0303) : vdd < 1.7 ? (temper > 115 ? 0.039 : -0.0111) : (temper > 115 ? 0.0368 : -0.0287)}
-.param iph={max(0,(level*0.4-dark_shift)/pixel_gain)}
+.param pixel_gain={vdd > 1.9 ? (temper > 115 ? 3.584e+08 : 3.638e+08) : vdd < 1.7 ? (temper > 115 ? 2.688e+08 : 2.763e+08) : (temper > 115 ? 3.105e+08 : 3.213e+08)}
+.param dark_shift={vdd > 1.9 ? (temper > 115 ? 0.0559 : -0.025) : vdd < 1.7 ? (temper > 115 ? 0.0463 : -0.0104) : (temper > 115 ? 0.0496 : -0.0269)}
+* a photocurrent of its own (photocurrent >= 0) overrides the level, for the calibration
+.param photocurrent=-1
+.param iph_level={max(0,(level*0.4-dark_shift)/pixel_gain)}
+.param iph={photocurrent >= 0 ? photocurrent : iph_level}
 .include row.inc
 .include ../spice/column.spice
 

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Light calibration of the conversion bench: the column drop against photocurrent at each corner.
 
-Each corner and temperature is simulated twice, up to just after SH opens, at two photocurrents.
-The drop dV (column voltage when AZ falls minus when SH falls) is linear in the photocurrent,
-dV = pixel_gain * iph + dark_shift, and the two .param lines that benches/conversion.sp uses are
-printed from the fit.
+Each corner and temperature is simulated up to just after SH opens, at two photocurrents. The
+drop dV (column voltage when AZ falls minus when SH falls) is nearly linear in the photocurrent,
+dV = pixel_gain * iph + dark_shift. A first pair of runs gives the line, and a second pair at the
+photocurrents that the line gives for 10 and 90 % of full scale gives the secant through those two
+levels. The two .param lines that benches/conversion.sp uses are printed from it.
 """
 
 import subprocess
@@ -20,13 +21,14 @@ from goucol.waveform import Waveforms  # noqa: E402
 CONFIG = "signoff/goucol.toml"
 POINTS = [("tt", 27), ("ss_cold", -40), ("ff_hot", 105), ("tt", 125), ("ss_cold", 125), ("ff_hot", 125)]
 CURRENTS = (0.2e-9, 1.2e-9)
+LEVELS = (0.1 * 0.4, 0.9 * 0.4)
 STOP = 6.6e-6
 
 
 def drop(corner, temp, current, out):
-    folder = out / f"{corner}_{temp}_{current * 1e9:g}n"
+    folder = out / f"{corner}_{temp}_{current * 1e12:.1f}p"
     command = ["signoff", "sim", CONFIG, "conversion", "--corner", corner, "--at", f"temp={temp}",
-               "--at", f"iph={current}", "--at", f"stop={STOP}", "--at", "level=0.5", "--out", str(folder)]
+               "--at", f"photocurrent={current}", "--at", f"stop={STOP}", "--at", "level=0.5", "--out", str(folder)]
     subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     files = list(folder.glob("spec/conversion/*/conversion.txt"))
     if len(files) != 1:
@@ -39,18 +41,28 @@ def drop(corner, temp, current, out):
     return waves.at("col", reset[0]) - waves.at("col", hold[0])
 
 
+def fit(points):
+    (low_current, low), (high_current, high) = points
+    gain = (high - low) / (high_current - low_current)
+    return gain, low - gain * low_current
+
+
 def main():
     out = ROOT / "build" / "light"
     out.mkdir(parents=True, exist_ok=True)
-    jobs = [(corner, temp, current) for corner, temp in POINTS for current in CURRENTS]
-    with ThreadPoolExecutor(4) as pool:
-        drops = dict(zip(jobs, pool.map(lambda job: drop(*job, out), jobs)))
     fits = {}
+    with ThreadPoolExecutor(4) as pool:
+        first = [(corner, temp, current) for corner, temp in POINTS for current in CURRENTS]
+        drops = dict(zip(first, pool.map(lambda job: drop(*job, out), first)))
+        for corner, temp in POINTS:
+            gain, shift = fit([(current, drops[(corner, temp, current)]) for current in CURRENTS])
+            fits[(corner, temp)] = [max((level - shift) / gain, 0.0) for level in LEVELS]
+        second = [(corner, temp, current) for corner, temp in POINTS for current in fits[(corner, temp)]]
+        drops = dict(zip(second, pool.map(lambda job: drop(*job, out), second)))
     for corner, temp in POINTS:
-        low, high = (drops[(corner, temp, current)] for current in CURRENTS)
-        gain = (high - low) / (CURRENTS[1] - CURRENTS[0])
-        fits[(corner, temp)] = (gain, low - gain * CURRENTS[0])
-        print(f"{corner} {temp} C: pixel_gain {gain:.4g} V/A, dark_shift {fits[(corner, temp)][1] * 1e3:.1f} mV")
+        fits[(corner, temp)] = fit([(current, drops[(corner, temp, current)]) for current in fits[(corner, temp)]])
+        gain, shift = fits[(corner, temp)]
+        print(f"{corner} {temp} C: pixel_gain {gain:.4g} V/A, dark_shift {shift * 1e3:.1f} mV")
 
     def pick(index, digits):
         def value(corner):
