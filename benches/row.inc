@@ -82,10 +82,13 @@ xcolumn col vclamp vrefp vrefn vcm clk sh az test_mode flip int_rst run d vcds v
 * The committed decks step at most 10 ns; the convergence check runs them at 1 ns.
 .param max_step=10n
 
-* Fine time points after the circuit's own release events. The CDS stage and the integrator
-* core release their held nodes through RC delays that carry no simulator breakpoint, so this
-* dummy source puts a corner every nanosecond for 150 ns after AZ falls and for 300 ns after
-* INT_RST falls, in each of the first two rows.
+* Fine time points after the circuit's own release events. The pixel's reset switch turns off
+* through a kit buffer, and the CDS stage and the integrator core release their held nodes
+* through RC delays; none of these carries a simulator breakpoint. So this dummy source puts a
+* corner every 0.1 ns for 10 ns and then every nanosecond up to 100 ns after RST_N rises before
+* AZ (the charge that the reset switch leaves on FD sets the reset level, and its 2 ns jump
+* came out 5 mV apart between 10 and 1 ns steps at ff_hot), every nanosecond for 150 ns after
+* AZ falls and for 300 ns after INT_RST falls, in each of the first two rows.
 vfine fine 0 pwl(0 0 1 0)
 
 .control
@@ -96,19 +99,21 @@ set xtrtol=7
 * gmin at 1e-15 S leaves the junction leakage as the models give it.
 option klu gmin=1e-15
 
-* first row at 500 ns, 287 clocks of 200 ns per row; AZ falls 19 clocks and INT_RST 28 clocks in
+* first row at 500 ns, 287 clocks of 200 ns per row; RST_N rises 16 clocks, AZ falls 19 clocks
+* and INT_RST 28 clocks in
 let row_length = 287*200e-9
-compose starts values 4.3e-6 6.1e-6
-compose lengths values 150 300
-let points = vector(2*2*(lengths[0] + lengths[1] + 2))
+compose starts values 3.7e-6 3.71e-6 4.3e-6 6.1e-6
+compose lengths values 99 90 150 300
+compose steps values 0.1e-9 1e-9 1e-9 1e-9
+let points = vector(2*2*(lengths[0] + lengths[1] + lengths[2] + lengths[3] + 4))
 let index = 0
 let row = 0
 while row < 2
   let window = 0
-  while window < 2
+  while window < 4
     let step = 0
     while step <= lengths[window]
-      let points[2*index] = starts[window] + row*row_length + step*1e-9
+      let points[2*index] = starts[window] + row*row_length + step*steps[window]
       let points[2*index + 1] = index % 2
       let index = index + 1
       let step = step + 1

@@ -46,6 +46,7 @@ those of the CI run in the README.
 - **Fast comparator reset switches (0.6/0.15)** put an 18 mV spike on the 100 Ohm VCM line. Slower 0.42/1 switches and a copy of the integrator's output impedance on the VCM input bring it under 1 mV, and make the kick equal on both inputs.
 - **First comparator clock logic.** It fell with CLK itself, 0.04 ns before p1 opened. The comparator clock is now an RC-delayed CLK, gated by late phase 2.
 - **Gate-chain delays.** They spread 2.7 times between ss_cold and ff_hot, too wide for the 2 to 5 ns non-overlap window. The delays are poly and MIM RC, which spread 1.5 to 1.9 times.
+- **Comparator latch falling back to its old decision.** In each NAND of the set-reset latch the device gated by the pulsed setb or rstb sat next to the output, over the device gated by the other side's output. That inner node was left at 0 V by the previous state, and when rstb rose again it shared its charge with the output that had just gone high; at tt and 125 C the output dipped past the other NAND's threshold and the latch fell back. In the conversion bench at tt, 125 C and 10 % of full scale (column on the extracted core) the modulator took three ones in a row, VINT fell to 0.16 V, where OTA B has little gain, and the code was 3.9 LSB high; the 10 ns run showed the fall-back on the reset side, and a 1 ns run of the same row on the set side. The pulsed device is now next to ground and the feedback device next to the output, so the inner node is cut off from the output when rstb rises: 0.88 LSB on the same row.
 
 - **FLIP latch flipping by itself.** In one of 30 mismatch samples of the offset bench, the phase generator's FLIP latch (transmission-gate input and feedback) changed state with its input held low, as its two gates handed over, and the sampler swapped phases for the rest of the run: 12 mV of offset in that sample and 2.24 mV sigma over the 30. The latch is now an input gate over a weak keeper that is always on, so x is never left without a driver; the same sample then gives 0.2 mV.
 
@@ -69,6 +70,7 @@ those of the CI run in the README.
 
 - **Capacitances read from an AC run with every reference driven.** The first noise deck read FD's capacitance and the follower's gain from an AC run in which VCLAMP and VCM also carried their AC values, so the CDS stage pushed the column back through C1. The follower gain read 0.82 at tt against 0.91 with the references quiet, which put the photodiode term 10 % low. The noise deck now silences the references for that run.
 - **Whole-column runs not converged in time step.** With a 10 ns step and trtol 7, ngspice stepped over the integrator's RC-delayed reset release, and the charge left on the offset-storage capacitor then depended on where the time points fell (0.04 against 0.43 mV between two rows at ss_cold, 2 counts of test-mode shift). The row decks now force 1 ns points for 150 ns after AZ falls and 300 ns after INT_RST falls, and `make convergence` compares each row deck with a 1 ns run.
+- **Reset level of FD not converged at ff_hot.** The pixel's PMOS reset switch leaves FD about 200 mV above VDD when RST_N rises, and at ff_hot, where the follower is in triode at that level, the charge it leaves moved the column's reset-minus-signal by 2.4 mV between the 10 ns deck and its 1 ns check (0.54 against 1.08 LSB at 90 % of full scale, `make convergence`). The jump takes under 0.5 ns. The row decks now force 0.1 ns points for 10 ns after RST_N rises before AZ, then 1 ns points up to 100 ns; on that row the committed deck and its 1 ns check then gave 1.060 and 1.042 LSB, with the same code.
 
 - **Conversion levels off target at the corners.** A photocurrent scaled from the tt response gave 405 mV instead of 360 mV at 90 % of full scale at ss_cold, which clips the code at 255. The pixel's drop follows dV = k iph + b with a dark step b of -8 to -22 mV, so the conversion bench now sets the light from k and b measured at each corner.
 
