@@ -316,7 +316,7 @@ were worked through analytically and with small decks of the kit's devices.
        ff_hot.
      - minor
      - The CDS loop bench has that configuration: 63.0 deg at ff_hot, at
-       least 64.9 deg at the crossings.
+       least 65.1 deg at the crossings.
      - ``cds_phase_margin`` at every corner; ``make crossings``.
    * - A5
      - Leaving the p-well to deep n-well junction out hides a power-up path:

@@ -3,8 +3,9 @@
 goucol converts the reset-minus-signal of one 4T pixel on a column line to an
 8-bit code in 257 comparator decisions at 5 MHz, and in test mode returns a
 signature of the column's gain. It runs from 1.62 to 1.98 V over -40 to
-105 C. Every figure below is from the schematic in ngspice and names its
-bench and corner; no block is drawn yet.
+105 C. Every figure below is from ngspice and names its bench and corner;
+the integrator core is simulated from its extracted layout and every other
+block from its schematic.
 
 ## Pins
 
