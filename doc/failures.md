@@ -46,7 +46,7 @@ those of the CI run in the README.
 - **Fast comparator reset switches (0.6/0.15)** put an 18 mV spike on the 100 Ohm VCM line. Slower 0.42/1 switches and a copy of the integrator's output impedance on the VCM input bring it under 1 mV, and make the kick equal on both inputs.
 - **First comparator clock logic.** It fell with CLK itself, 0.04 ns before p1 opened. The comparator clock is now an RC-delayed CLK, gated by late phase 2.
 - **Gate-chain delays.** They spread 2.7 times between ss_cold and ff_hot, too wide for the 2 to 5 ns non-overlap window. The delays are poly and MIM RC, which spread 1.5 to 1.9 times.
-- **Comparator latch falling back to its old decision.** In each NAND of the set-reset latch the device gated by the pulsed setb or rstb sat next to the output, over the device gated by the other side's output. That inner node was left at 0 V by the previous state, and when rstb rose again it shared its charge with the output that had just gone high; at tt and 125 C the output dipped past the other NAND's threshold and the latch fell back. In the conversion bench at tt, 125 C and 10 % of full scale (column on the extracted core) the modulator took three ones in a row, VINT fell to 0.16 V, where OTA B has little gain, and the code was 3.9 LSB high; the 10 ns run showed the fall-back on the reset side, and a 1 ns run of the same row on the set side. The pulsed device is now next to ground and the feedback device next to the output, so the inner node is cut off from the output when rstb rises: 0.88 LSB on the same row.
+- **Comparator latch falling back to its old decision.** In each NAND of the set-reset latch the device gated by the pulsed setb or rstb sat next to the output, over the device gated by the other side's output. That inner node was left at 0 V by the previous state, and when rstb rose again it shared its charge with the output that had just gone high; at tt and 125 C the output dipped past the other NAND's threshold and the latch fell back. In the conversion bench at tt, 125 C and 10 % of full scale (column on the extracted core) the modulator took three ones in a row, VINT fell to 0.16 V, where OTA B has little gain, and the code was 3.9 LSB high; the 10 ns run showed the fall-back on the reset side, and a 1 ns run of the same row on the set side. The pulsed device is now next to ground and the feedback device next to the output, so the inner node is cut off from the output when rstb rises: 0.88 LSB on the same row, and 0.95 LSB in the CI run once the row decks also had fine points after the pixel's reset release.
 
 - **FLIP latch flipping by itself.** In one of 30 mismatch samples of the offset bench, the phase generator's FLIP latch (transmission-gate input and feedback) changed state with its input held low, as its two gates handed over, and the sampler swapped phases for the rest of the run: 12 mV of offset in that sample and 2.24 mV sigma over the 30. The latch is now an input gate over a weak keeper that is always on, so x is never left without a driver; the same sample then gives 0.2 mV.
 
