@@ -86,8 +86,8 @@ xcolumn col vclamp vrefp vrefn vcm clk sh az test_mode flip int_rst run d vcds v
 * through a kit buffer, and the CDS stage and the integrator core release their held nodes
 * through RC delays; none of these carries a simulator breakpoint. So this dummy source puts a
 * corner every 0.1 ns for 10 ns and then every nanosecond up to 100 ns after RST_N rises before
-* AZ (the charge that the reset switch leaves on FD sets the reset level, and its 2 ns jump
-* came out 5 mV apart between 10 and 1 ns steps at ff_hot), every nanosecond for 150 ns after
+* AZ (the charge that the reset switch leaves on FD sets the reset level, and its jump of under
+* 0.5 ns came out 5 mV apart between 10 and 1 ns steps at ff_hot), every nanosecond for 150 ns after
 * AZ falls and for 300 ns after INT_RST falls, in each of the first two rows.
 vfine fine 0 pwl(0 0 1 0)
 

@@ -315,8 +315,9 @@ were worked through analytically and with small decks of the kit's devices.
        phase 2 had no phase margin figure; about 58 deg was estimated at
        ff_hot.
      - minor
-     - The CDS loop bench has that configuration: 63.2 deg at ff_hot, at
-       least 65.1 deg at the crossings.
+     - The CDS loop bench has that configuration: 63.2 deg at ff_hot (CI run
+       in the README, extracted core as the load), at least 65.1 deg at the
+       crossings (``doc/crossings.md``).
      - ``cds_phase_margin`` at every corner; ``make crossings``.
    * - A5
      - Leaving the p-well to deep n-well junction out hides a power-up path:

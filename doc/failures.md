@@ -10,6 +10,7 @@ those of the CI run in the README.
 
 - **Row select at twice the follower width (4/0.5).** At ss_cold the dark-level gain was 0.65 against 0.87 lower down, and the linear swing only 15 mV. At the dark level the row select has the same gate-source voltage as the follower, so it is not in deep triode, and in weak inversion the gain drops by 1/(1 + (W/L)follower/(W/L)select). The row select is now 16/0.5, eight times the follower, for a dark gain of 0.82 and 709 mV of swing.
 - **Sink with 1/4 bottom devices.** Strongly inverted, they put the middle node at 0.25 V, so the output was saturated only above about 0.33 V. Now 3/4 bottom devices under a 6.5/1 cascode, saturated down to about 0.16 V.
+- **FD leakage above plan.** FD leaks 0.52 pA at ff and 105 C with FD near VDD, from the TX drain junction, against 0.2 pA planned: 0.14 mV over the 2.4 us that FD holds the signal before SH opens (a DC leakage run on the schematic of an earlier revision, not repeated on this one). It is left as it is; after SH the drift of FD no longer reaches the code (see the datasheet).
 - **Bias start-up.** A grounded-gate pfet_01v8 pull-up wasted 1.3 uA. Gated from the NMOS bias node it switched off at about 0.4 V at ss_cold and start took 4 us, and with a weaker sense device the kick stayed on at ff_hot with the outputs 18 % high. Now an lvt pull-up stack gated by the NMOS bias node with a full-size sense copy.
 - **FD leakage at ff, 105 C.** Net leakage is 0.52 pA with FD near VDD, against 0.2 pA planned. The reset switch leaks only 13 fA. The rest is the TX drain junction, which the reset switch's drain junction cancels only once FD is 0.1 V below VDD. Over the 2.4 us hold this is 0.14 mV (0.09 LSB). It is left as it is and recorded here.
 
@@ -71,6 +72,7 @@ those of the CI run in the README.
 - **Capacitances read from an AC run with every reference driven.** The first noise deck read FD's capacitance and the follower's gain from an AC run in which VCLAMP and VCM also carried their AC values, so the CDS stage pushed the column back through C1. The follower gain read 0.82 at tt against 0.91 with the references quiet, which put the photodiode term 10 % low. The noise deck now silences the references for that run.
 - **Whole-column runs not converged in time step.** With a 10 ns step and trtol 7, ngspice stepped over the integrator's RC-delayed reset release, and the charge left on the offset-storage capacitor then depended on where the time points fell (0.04 against 0.43 mV between two rows at ss_cold, 2 counts of test-mode shift). The row decks now force 1 ns points for 150 ns after AZ falls and 300 ns after INT_RST falls, and `make convergence` compares each row deck with a 1 ns run.
 - **Reset level of FD not converged at ff_hot.** The pixel's PMOS reset switch leaves FD about 200 mV above VDD when RST_N rises, and at ff_hot, where the follower is in triode at that level, the charge it leaves moved the column's reset-minus-signal by 2.4 mV between the 10 ns deck and its 1 ns check (0.54 against 1.08 LSB at 90 % of full scale, `make convergence`). The jump takes under 0.5 ns. The row decks now force 0.1 ns points for 10 ns after RST_N rises before AZ, then 1 ns points up to 100 ns; on that row the committed deck and its 1 ns check then gave 1.060 and 1.042 LSB, with the same code.
+- **Convergence check stopped on the offset bench.** `make convergence` ran the offset bench through `signoff sim`, which also ran its 30 mismatch samples, and the tool then found 30 runs where it expected one and stopped. It now asks for the nominal run only (`--samples 0`), as `make crossings` does.
 
 - **Conversion levels off target at the corners.** A photocurrent scaled from the tt response gave 405 mV instead of 360 mV at 90 % of full scale at ss_cold, which clips the code at 255. The pixel's drop follows dV = k iph + b with a dark step b of -8 to -22 mV, so the conversion bench now sets the light from k and b measured at each corner.
 
