@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/goucol.toml
 LEVEL ?= 0.5
 
-.PHONY: all deps rtl gmid layout layout-png row convergence crossings mismatch tests test check clean
+.PHONY: all deps rtl gmid layout layout-png row convergence crossings mismatch model-linearity logic flow plots tests test check clean
 
 all: rtl
 
@@ -52,6 +52,30 @@ crossings: deps rtl
 # the test signature over 30 mismatch samples at tt, recorded in doc/mismatch.md
 mismatch: deps rtl
 	$(PYTHON) tools/mismatch.py --samples 30 --out build/mismatch/runs --report doc/mismatch.md
+
+# the model's transfer, DNL and INL over every code at tt, recorded in doc/model_linearity.md
+# The record run leaves out the transistor row, so signoff sim reports the agreement row
+# unmeasured and exits 1; the report step fails on its own unless the bench wrote the transfer.
+model-linearity: deps rtl layout
+	rm -rf build/model-linearity
+	-$(SIGNOFF) sim $(CONFIG) model --corner tt --at record=1 --out build/model-linearity
+	$(PYTHON) -m goucol.model_bench report build/model-linearity doc/model_linearity.md build/model-linearity/linearity.csv
+
+# the sequencer's testbench around the model and its reset test, in Icarus
+logic:
+	sh benches/logic/run.sh
+
+# the sequencer through the kit's OpenROAD flow, timed at the slow and fast corners
+flow:
+	sh flow/run.sh
+
+# the datasheet's plots in doc/plots/, from the records of the runs
+plots: deps rtl layout-png model-linearity
+	rm -rf build/plots
+	$(SIGNOFF) sim $(CONFIG) ota --out build/plots/ota
+	$(SIGNOFF) sim $(CONFIG) noise --out build/plots/noise
+	$(PYTHON) tools/plots.py --ota build/plots/ota --noise build/plots/noise --mismatch doc/mismatch.md \
+		--linearity build/model-linearity/linearity.csv --out doc/plots
 
 tests: deps
 	$(PYTHON) -m pytest -q tests

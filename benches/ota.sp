@@ -169,5 +169,10 @@ let ib_ua = op1.ib_ua
 print pm_p1 pm_p2 pm_rst tail_margin_mv
 print gain_p1 gain_p2 gain_rst loop_p1 loop_p2 loop_rst fc_p1_mhz fc_p2_mhz fc_rst_mhz tau_p2_ns
 print ib_ua supply_ua
+
+* loop gain curves for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata ota_loop.txt tdb_p1 tph_p1 tdb_p2 tph_p2 tdb_rst tph_rst
 .endc
 .end

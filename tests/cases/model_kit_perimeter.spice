@@ -1,0 +1,13 @@
+* MIM capacitor with area and perimeter terms, and a width bias in micrometres
+.param camimc = 2.0e-15 cpmimc = 0.19e-15
+.param m3_dw = -0.025u tol_m3 = 0.0
+
+.subckt  sky130_fd_pr__cap_mim_m3_1 c0 c1 w=1 l=1 mf=1
+.param wc = 'w+m3_dw*1e6+tol_m3*1e6'
+.param lc = 'l+m3_dw*1e6+tol_m3*1e6'
+.param carea = 'camimc*(wc)*(lc)'
+.param cperim = 'cpmimc*((wc)+(lc))*2'
+.param czero = 'carea + cperim+MC_MM_SWITCH*AGAUSS(0,1.0,1)*0.01*2.8*(carea + cperim)/sqrt(wc*lc*mf)'
+c1 c0       a 'czero' tc1 = 0 tc2 = 0.0
+rs1 a        c1 1
+.ends sky130_fd_pr__cap_mim_m3_1

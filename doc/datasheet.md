@@ -1,74 +1,146 @@
 # goucol column readout
 
-goucol converts the reset-minus-signal of one 4T pixel on a column line to an
-8-bit code in 257 comparator decisions at 5 MHz, and in test mode returns a
-signature of the column's gain. It runs from 1.62 to 1.98 V over -40 to
-105 C. Every figure below is from ngspice and names its bench and corner;
-the integrator core is simulated from its extracted layout and every other
-block from its schematic.
+goucol is one column of a SKY130 image-sensor readout. It takes the
+reset-minus-signal of a 4T pixel on its column line, holds it in a
+correlated double sampling (CDS) stage, and converts it to an 8-bit code
+with a first-order incremental switched-capacitor sigma-delta modulator in
+257 comparator decisions at 5 MHz. In test mode the same column measures its
+own gain with a square-wave lock-in and returns a signature word in which
+the column's offset cancels. The column runs from 1.62 to 1.98 V over -40
+to 105 C and draws about 140 uW at 1.8 V and 27 C.
+
+Full scale is 400 mV of reset-minus-signal on the column line, so 1 LSB is
+1.5625 mV.
 
 ## Pins
 
 | pin | direction | description |
 |---|---|---|
-| col | inout | column line, shared by the pixels of a column (1.5 pF for 512 rows) |
+| col | inout | column line, shared by the pixels of one column (1.5 pF for 512 rows) |
+| rs, rst_n, tx | out | row select, reset (active low) and transfer of the pixel row |
 | vclamp | in | CDS reference, 0.60 V |
-| vcm | in | modulator common mode and test-plate rest level, 0.60 V |
-| vrefp, vrefn | in | converter references, 0.80 V and 0.40 V (full scale 400 mV) |
+| vcm | in | modulator common mode and the test plate's rest level, 0.60 V |
+| vrefp, vrefn | in | converter references, 0.80 V and 0.40 V |
 | clk | in | 5 MHz clock, 50 % duty |
-| reset_n | in | sequencer reset, active low |
-| test | in | test-mode request, latched at the start of a row |
-| rs, rst_n, tx | out | pixel row select, reset (active low) and transfer |
+| reset_n | in | sequencer reset, active low, asynchronous |
+| test | in | test-mode request, taken at the start of the next row |
 | code[7:0] | out | conversion result, valid with VALID |
-| signature[9:0] | out | two's complement signature, valid with VALID |
-| valid | out | one clock per row, when CODE and SIGNATURE are new |
-| vdd, vss | supply | 1.62 to 1.98 V |
+| signature[9:0] | out | test signature, two's complement, valid with VALID |
+| valid | out | high for one clock per row when CODE and SIGNATURE are new |
+| vdd, vss | supply | 1.62 to 1.98 V; the analog blocks and the sequencer's cells share them |
 
-## Operation
+The references must be driven from low impedance (the benches use 50 Ohm),
+since the sampler and the DAC switch 200 fF capacitors onto them every
+cycle.
 
-A row runs the same sequence in both modes. The pixel's photodiode is
-cleared through TX and the reset switch (shutter, 4 clocks) and integrates
-for the exposure (8 clocks in the testbenches, a parameter of the
-sequencer). FD is then reset while the CDS stage is auto-zeroed (4 clocks),
-the reset opens and the column settles (3 clocks), AZ opens, and one clock
-later TX transfers the charge (4 clocks). After 4 more clocks SH opens, so the
-CDS stage holds VCDS = VCLAMP + dV, where dV is the column's drop from its
-reset level. The integrator's reset is released on the same edge, and from
-the next edge the modulator runs 256 integration cycles and one more
-decision on the residue. VALID follows one clock later. A row takes 279
-clocks plus the exposure, so 287 clocks with the testbenches' exposure of 8
-clocks.
+## Row timing
 
-Once SH has opened, the row's result lives on C1 and C2 of the CDS stage.
-FD goes on moving during the conversion (light that keeps falling empties
-the photodiode over TX, and the junctions leak), and the conversion bench
-prints this as `fd_drift_mv` (about 100 mV at tt with the light on for the
-whole row). None of it reaches the code, because the open SH switch
-separates the column line from C1 and the column line is parked near VDD
-minus a threshold. The same bench prints `vcds_drift_mv`, the drift of VCDS
-between the first and last integration cycles, which is what the code
-sees.
+The sequencer runs one row after another once RESET_N is high. Every row
+has the same slots in normal and test mode, counted in clocks of 200 ns:
 
-The modulator samples VCDS against VREFP, so its input is dV - 200 mV, and
-feeds back +-200 mV through Cr = Cs. It counts the ones of the 257
-decisions:
+| slot | clocks | what happens |
+|---|---|---|
+| shutter | 4 | TX and the reset switch on together, the photodiode is cleared |
+| exposure | E (8 in the testbenches) | the photodiode integrates, a parameter of the sequencer |
+| FD reset | 4 | RS on, the reset switch on, AZ zeroes the CDS stage |
+| release | 4 | the reset switch opens, the column settles, AZ opens at the last clock |
+| transfer | 4 | TX on, one clock after AZ has opened |
+| settle | 4 | the column settles to the signal level |
+| hold | 1 | SH opens, INT_RST releases the integrator |
+| conversion | 256 + 1 | RUN for 256 integration cycles, then the residue decision |
+| output | 1 | VALID high, CODE and SIGNATURE registered |
 
-| quantity | value |
+A row is 23 clocks plus the exposure plus 258, so 287 clocks (57.4 us) with
+an exposure of 8. TEST is sampled at the first clock of a row, so a change
+of TEST in mid-row takes effect at the next row. AZ opens exactly one clock
+before TX rises, so the edge of TX never reaches the reset level that the
+CDS stage stores. SH opens once TX has fallen and the column has settled,
+and from then on the row's result is held on the CDS stage's capacitors: the
+pixel, its floating diffusion and the column line may change without
+moving the code.
+
+## Transfer
+
+After SH the CDS stage holds VCDS = VCLAMP + dV, where dV is the column
+line's drop from its reset level to its signal level. In normal mode the
+sampler takes VCDS against VREFP, so the modulator's input is dV - 200 mV,
+and the DAC feeds back plus or minus 200 mV through Cr = Cs. The sequencer
+counts the ones of the 257 decisions:
+
+| output | value |
 |---|---|
-| CODE | min(ones, 255), which is dV / 1.5625 mV rounded |
-| SIGNATURE | 2 ones - 257 |
+| CODE | min(ones, 255), which is dV / 1.5625 mV rounded to the nearest code |
+| SIGNATURE | 2 ones - 257, from -257 to +257 |
 
 The integrator starts one feedback step below zero (half of Cint is reset
-to VREFN). This puts the final residue midway between two thresholds, so
-CODE rounds rather than truncates, and in test mode the ideal signature (127)
-is a full count step away from its neighbours.
+to VREFN), which puts the final residue midway between two thresholds, so
+CODE rounds rather than truncates. A dark pixel (dV near 0) gives CODE 0,
+and a pixel brighter than full scale gives CODE 255. The transfer of the
+real-number model is plotted below; its linearity record is
+`doc/model_linearity.md`.
 
-In test mode TX stays off. After auto-zero the test capacitor C_T = C2/2
-swings between VREFN and VREFP with FLIP, which toggles every 8 cycles, so
-VCDS steps by +-100 mV around VCLAMP. The sampler takes VCDS against VCM
-and swaps its phases while FLIP is high, which demodulates the square wave
-to +100 mV and turns any offset of VCDS against VCM into a square wave that
-sums to zero over the 16 periods. The ideal signature is 127.
+![transfer of the model](plots/transfer.png)
+
+![DNL and INL of the model](plots/linearity.png)
+
+## Test mode
+
+In test mode TX stays off, so the pixel shows only its reset level. After
+auto-zero the test capacitor C_T = C2/2 on the CDS stage's summing node is
+switched between VREFN and VREFP by FLIP, which toggles every 8 cycles
+(fclk/16), so VCDS steps by plus or minus 100 mV around VCLAMP. The sampler
+takes VCDS against VCM and swaps its two phases while FLIP is high. This
+demodulates the square wave to a steady +100 mV input, and turns any
+offset of VCDS against VCM into a square wave that sums to zero over the 16
+periods of a conversion. The signature therefore measures the gain of the
+whole chain from the CDS stage's input capacitors through the sampler, the
+integrator and the DAC, and not its offset. Its ideal value is 127
+(the 128 of the gain plus the half count that the starting residue gives,
+rounded down).
+
+On a tester the column is used as follows:
+
+1. Hold RESET_N low for at least one clock, then release it.
+2. Raise TEST at any time during a row. The next row is a test row.
+3. Read SIGNATURE on the clock where VALID is high, at the end of that row.
+4. Accept the column if the signature lies within 125 to 131. One count is
+   about 0.8 % of gain, so the window takes gain errors of about -1.6 to
+   +3.1 % against the ideal 127.
+5. Lower TEST before the start of the next row to return to normal
+   conversions.
+
+A column offset of 20 mV either way (VCLAMP against VCM) moves the
+signature by no count at any corner, so the screen needs no offset trim.
+The signature spreads by less than 1 count sigma over mismatch at tt
+(plotted below), so a column outside the window points at a real fault:
+a wrong capacitor, a stuck switch or a broken amplifier.
+
+![signature over mismatch](plots/signature_mismatch.png)
+
+## Results
+
+<!-- results -->
+<!-- end of results -->
+
+## Curves
+
+OTA B's loop gain in each of its three configurations (phase 1, phase 2 and
+the integrator reset), on the extracted integrator core, with the
+comparator as its load:
+
+![OTA B loop gain](plots/ota_loop.png)
+
+The noise terms at each corner, from `.noise` of each sampling
+configuration plus the kT/C of each sampling event (an estimate, since
+ngspice has no periodic noise analysis). The photodiode's two kT/2C events
+on the transfer barrier are the largest term, and CDS cannot remove them:
+
+![noise terms](plots/noise_terms.png)
+
+The drawn integrator core (OTA B, the sampler, the DAC and Cint), 97.34 by
+137.95 um:
+
+![integrator core](integrator_core.png)
 
 ## Power-up
 
@@ -78,3 +150,7 @@ is still low, that well's junction is forward-biased and conducts from the
 VCLAMP source into VDD. VCLAMP and VCM should therefore rise with VDD or
 after it. This junction is not part of the simulated schematic, because its
 kit model makes the row runs stop in ngspice, so no power-up run covers it.
+After a 10 us supply ramp the bias generator is within 1 % of its final
+current 2.0 us later at the slowest corner (bench startup), so RESET_N
+should be held low for a few us after VDD is up. The row benches start with
+the supplies up, and their first row after RESET_N is a valid conversion.

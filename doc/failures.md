@@ -10,9 +10,8 @@ those of the CI run in the README.
 
 - **Row select at twice the follower width (4/0.5).** At ss_cold the dark-level gain was 0.65 against 0.87 lower down, and the linear swing only 15 mV. At the dark level the row select has the same gate-source voltage as the follower, so it is not in deep triode, and in weak inversion the gain drops by 1/(1 + (W/L)follower/(W/L)select). The row select is now 16/0.5, eight times the follower, for a dark gain of 0.82 and 709 mV of swing.
 - **Sink with 1/4 bottom devices.** Strongly inverted, they put the middle node at 0.25 V, so the output was saturated only above about 0.33 V. Now 3/4 bottom devices under a 6.5/1 cascode, saturated down to about 0.16 V.
-- **FD leakage above plan.** FD leaks 0.52 pA at ff and 105 C with FD near VDD, from the TX drain junction, against 0.2 pA planned: 0.14 mV over the 2.4 us that FD holds the signal before SH opens (a DC leakage run on the schematic of an earlier revision, not repeated on this one). It is left as it is; after SH the drift of FD no longer reaches the code (see the datasheet).
 - **Bias start-up.** A grounded-gate pfet_01v8 pull-up wasted 1.3 uA. Gated from the NMOS bias node it switched off at about 0.4 V at ss_cold and start took 4 us, and with a weaker sense device the kick stayed on at ff_hot with the outputs 18 % high. Now an lvt pull-up stack gated by the NMOS bias node with a full-size sense copy.
-- **FD leakage at ff, 105 C.** Net leakage is 0.52 pA with FD near VDD, against 0.2 pA planned. The reset switch leaks only 13 fA. The rest is the TX drain junction, which the reset switch's drain junction cancels only once FD is 0.1 V below VDD. Over the 2.4 us hold this is 0.14 mV (0.09 LSB). It is left as it is and recorded here.
+- **FD leakage at ff, 105 C.** Net leakage is 0.52 pA with FD near VDD, against 0.2 pA planned (a DC leakage run on the schematic of an earlier revision, not repeated on this one). The reset switch leaks only 13 fA. The rest is the TX drain junction, which the reset switch's drain junction cancels only once FD is 0.1 V below VDD. Over the 2.4 us that FD holds the signal before SH opens this is 0.14 mV (0.09 LSB). It is left as it is; after SH the drift of FD no longer reaches the code (see the datasheet).
 
 - **Column sink filter at 500 kOhm.** With the first RC filter on the sink's gate the column noise at ff_hot was 111 uV and the pixel and sink term 135 uV, too close to its 140 uV budget (noise bench variant). The filter is now about 1 MOhm (four res_high_po_0p35 of 250 um) and 3 pF, for 132 uV at ff_hot.
 
@@ -66,6 +65,12 @@ those of the CI run in the README.
 - **Row select released with SH.** Both changed on the edge that starts the hold, so the column line began to fall before SH had opened. RS now stays high through the hold clock.
 - **AZ released on the TX edge.** The TX gate's rising edge couples into FD and moved the column by 1 to 2.5 mV while the CDS stage was storing the reset level, an offset of up to 1.4 mV. AZ now opens one clock before TX rises.
 - **First row after reset always in normal mode.** TEST was latched only on the transition into a new row, and reset started the first row directly. Reset now parks the sequencer in the last slot of a row.
+
+## Real-number model
+
+- **Test-mode residue 19 mV from the threshold, against 100 mV aimed at.** At tt the transistor row decides its residue with VINT 19.2 mV above VCM, and the model with 62.4 mV (bench `model`, column on the extracted core). The model's own shortfall of about 38 mV comes from the extraction, which adds about 11 fF to Cs and Cr but 13.4 and 11.9 fF to the two Cint halves, and from OTA B's finite gain. The other 43 mV builds up by about 0.17 mV per cycle in the transistors only: VCDS at the sampling instants agrees with the model within 0.05 mV in both FLIP states, so the charge is added inside the integrator core, most likely switch charge left on the summing node (the core's own comment puts it near 0.1 mV per cycle at tt; the integrator block bench gives -1.12 mV per cycle in normal sampling and +0.07 mV flipped). It is not fixed. Wiring of equal capacitance on Cs, Cr and the Cint halves and a per-cycle charge term in the model would close it; until then the model overstates the signature's margin, and three of 30 mismatch samples at tt give 125.
+- **Probe of an inner node of the extracted core.** The first model bench ran a copy of the OTA bench that probes `xcore_p2.xamplifier.tail`, and ngspice stopped, because the extracted core is flat and names that node `xamplifier_tail`. The bench renames such probes in its copies.
+- **Test rows converting the pixel's signal.** The first model took the column's reset-minus-signal in test rows too, although TX stays off there, so a test row with a bright pixel gave a signature of 129 instead of 127 (logic bench). The model now drops the column only once TX has fired after auto-zero.
 
 ## Testbenches and simulation
 
