@@ -29,20 +29,26 @@ passes DRC in KLayout and Magic and LVS in netgen, and every bench that
 holds it runs on its extracted netlist. The sequencer is SystemVerilog
 (`rtl/sequencer.sv`) and runs inside the transistor simulations through
 ngspice's `d_cosim` with Icarus, each of its outputs driving a kit buffer.
+A real-number SystemVerilog model of the column (`model/column.sv`) runs
+the same sequencer in Icarus, with its capacitances, amplifier gains and
+comparator offset taken from block simulations, and the sequencer goes
+through the kit's stock OpenROAD flow on sky130_fd_sc_hd (`flow/`).
 
 ## Results
 
-Figures from one CI run, `.ci/run` on a clean clone of revision 5889950
-(the revision after it changes only documents and a project row of
-`signoff/pending`). There `signoff run signoff/goucol.toml` ended SIGNOFF
-OPEN with only the rows of the parts not built yet open, and `signoff run
-signoff/integrator_core.toml` ended SIGNOFF PASS, simulated in ngspice with
-the kit's models. The
-integrator core is simulated from its extracted layout (capacitance only,
-Magic) in every bench that holds it, which is every bench below except the
-pixel's swing bench; every other block is simulated from its schematic. Each
-figure names the bench and the corner of its worst value. The limits are the
-specification's.
+Figures from one CI run, `.ci/run` on a clean clone of revision bbc6ccf
+(the revision after it changes only documents). There `signoff run
+signoff/goucol.toml` ended SIGNOFF PASS, with nothing open, and `signoff
+run signoff/integrator_core.toml` ended SIGNOFF PASS, simulated in ngspice
+with the kit's models. The integrator core is
+simulated from its extracted layout (capacitance only, Magic) in every bench
+that holds it, which is every analog bench below except the pixel's swing
+bench; every other block is simulated from its schematic. The model's rows
+come from the real-number model with its parameters from block runs of the
+schematic and the extracted core, the logic's from Icarus on the RTL, and
+the flow's from the routed layout of the sequencer. Each figure names the
+bench and the corner of its worst value. The limits are the
+specification's. `doc/datasheet.md` gives every row at each corner.
 
 | row | bench figure | limit | worst | where | core | status |
 |---|---|---|---|---|---|---|
@@ -59,9 +65,13 @@ specification's.
 | column offset, sigma of 30 samples | `offset.column_mv` | at most 2 mV | 0.13 mV | tt | extracted | met |
 | input-referred noise, an estimate | `noise.input_uv` | at most 700 uV rms | 563 uV rms | ff_hot | extracted | met |
 | column power over a row | `power.column_uw` | at most 280 uW | 139.9 uW | tt | extracted | met |
-| model against transistors, signature | `model.signature_error_counts` | at most 2 | | | | not built |
-| model INL (stretch) | `model.inl_lsb` | at most 0.5 LSB | | | | not built |
-| logic bench, reset test, flow | `logic.*`, `flow.*` | | | | | not built |
+| model against transistors, test signature | `model.signature_error_counts` | at most 2 | 0 | tt | model and extracted | met |
+| model INL over every code (stretch) | `model.inl_lsb` | at most 0.5 LSB | 0.082 LSB | tt | model | met |
+| sequencer testbench around the model | `logic.failures` | at most 0 | 0 of 371 checks | Icarus | RTL | met |
+| reset test | `logic.unknown_outputs` | at most 0 | 0 | Icarus | RTL | met |
+| routed logic, worst slack, slow, 5 % derate | `flow.worst_slack_slow_ns` | at least 0 ns | 0.836 ns | ss, 100 C, 1.60 V, hold | routed | met |
+| routed logic, worst slack, fast, 5 % derate | `flow.worst_slack_fast_ns` | at least 0 ns | 0.235 ns | ff, -40 C, 1.95 V, hold | routed | met |
+| routed logic, DRC markers, unrouted and antenna nets | `flow.violations` | at most 0 | 0 | | routed | met |
 
 The drawn core's own configuration judges OTA B on the extracted core alone
 (bench `core`): 62.6 dB of loop gain and 77.0 deg of phase margin at
@@ -74,9 +84,13 @@ offset (`residue_shift_per_mv`, mV of VINT per mV): -0.07 and +0.15 at tt,
 With no offset the residue sits 19.2 mV (tt), 19.6 mV (ss_cold) and 0.7 mV
 (ff_hot) of VINT above VCM when the residue is decided. The start one
 feedback step below zero aims at 100 mV, midway between thresholds. The
-difference is not traced yet; a likely part is the sampler's gain, which
-the integrator block bench puts 1.2 % low on the extracted core at tt
-(`sampler_gain_err_pct`, bench `integrator`). At ff_hot the signature
+model bench accounts for part of the difference at tt: with the extracted
+core's capacitances and OTA B's finite gain the model decides with 62 mV,
+and the other 43 mV builds up in the transistors only, by about 0.17 mV per
+cycle (see the real-number model below). The integrator block bench puts
+the sampler's gain 1.2 % low on the extracted core at tt
+(`sampler_gain_err_pct`, bench `integrator`); that was not traced further.
+At ff_hot the signature
 keeps 127 with -20 and +20 mV of offset (the residue moves to -6.6 and
 +7.4 mV), because VINT moves while the comparator decides, but the margin
 there is small, and three of 30 mismatch samples at tt give 125 instead of
@@ -95,10 +109,72 @@ ff_hot: there the photodiode term alone is 465 uV, which leaves 244 uV for
 everything else against the 317 uV that the other terms make.
 
 The power figure covers the column and the pixel's sink current; the kit
-buffers standing for the sequencer's output cells draw 0.26 uW more, and the
-sequencer's own logic is not included, since it has not been through the
-flow. Every open item is listed, with its reason, in `signoff/pending`,
-which CI prints.
+buffers standing for the sequencer's output cells draw 0.26 uW more. The
+sequencer's own logic is estimated at 24.1 uW by OpenSTA on its routed
+layout at the typical library and 5 MHz (D toggling on half the clocks,
+TEST low), so the column with its logic comes to about 164 uW at tt.
+`signoff/pending`, which CI prints, lists every open item with its reason,
+and none stands open.
+
+## Real-number model
+
+`model/column.sv` models the column as its charge equations, clocked by the
+real sequencer (`rtl/sequencer.sv`). The CDS stage is a charge balance on
+its summing node with C1, C2, C_T, Cos and the node's parasitics and OTA
+A's finite gain. The integrator moves its charge once in every phase 2,
+with Cs, Cr, the two Cint halves, the summing node's parasitics and OTA B's
+finite gain, which sets its leak. The comparator decides with its offset at
+the rising edge that ends each phase 2, and that decision sets the DAC in
+the next phase 2. In test mode C_T is driven to VREFN or VREFP by FLIP and
+the sampler swaps its phases, as in the circuit. The bench `model` (command
+`python3 -m goucol.model_bench`) takes every parameter from simulations at
+the corner of the run: the capacitances from the netlists, read with the
+kit's MIM model (the CDS network's schematic and the extracted integrator
+core), OTA B's DC gain in its phase 2 loop on the extracted core and OTA A's
+in the CDS loop (copies of the `ota` and `cds` benches), and the comparator's
+offset (a copy of the `comparator` bench). It then runs the model in test
+mode, simulates the transistor test-mode row at the same corner itself, and
+compares the two signatures.
+
+At tt in the CI run the model gives 127 and the transistors
+127 (`signature_error_counts` 0). The model's INL over
+every code, each of the 255 code edges found by bisection to 0.01 LSB, is
+0.082 LSB against the end-point line (`inl_lsb`), and its DNL
+0.055 LSB. `make model-linearity` writes the whole transfer with DNL
+and INL per code to `doc/model_linearity.md`. The model leaves out one
+effect that the transistors show: at tt they decide the test-mode residue
+with VINT 19 mV above VCM, the model with 62 mV, and about 0.17 mV per cycle
+of the difference is charge added inside the integrator core, most likely
+switch charge on its summing node (`doc/failures.md`). The model thus
+overstates the signature's margin to the next count.
+
+## Logic
+
+The sequencer's testbench (`benches/logic/sequencer_tb.sv`, Icarus) runs
+13 rows of the sequencer inside the model and checks each against a table
+of the row, clock by clock: the slot lengths, AZ falling exactly one clock
+before TX rises, SH opening after TX, RUN for exactly 256 cycles and 257
+counted decisions, FLIP toggling every 8 cycles in test rows only, TEST
+taken at the row start when it is raised or lowered in mid-row, CODE =
+min(ones, 255) and SIGNATURE = 2 ones - 257 against the bench's own count of
+D, and VALID for one clock with CODE and SIGNATURE stable. Through the model
+the count reaches 0 and 256 (the first counted decision is the comparator's
+cleared state, which is 0 because the integrator starts one step below its
+threshold), so a bare sequencer beside it, with D driven by the bench, takes
+the count to 257. The reset test (`benches/logic/reset_tb.sv`) holds reset
+with the inputs at X, Z and random levels, resets again in mid-row, and
+counts every output bit ever seen X or Z. Both run as the bench `logic`
+(`make logic`).
+
+`flow/run.sh` (`make flow`) takes the sequencer through the stock flow from
+synthesis to a finished layout with the slow (ss, 100 C, 1.60 V) and fast
+(ff, -40 C, 1.95 V) libraries, a 0.1 ns hold margin and a 5 % derate, then
+times the routed design at each corner alone with its extracted parasitics.
+The sequencer takes 262 cells and 2,803 um2 of cell area, 24.1 uW at
+the typical library; its worst slack is hold on a register loop at both
+corners, and setup has 59 ns to spare at the slow corner. Its violations
+are the detailed router's DRC markers, the unrouted nets and the antenna
+check's nets, added up.
 
 ## Set-up
 
@@ -121,11 +197,13 @@ installs what it needs and calls `make test` from a clean build.
 
 The project needs ngspice (45, with XSPICE and `d_cosim`), Icarus Verilog
 (13), Magic, netgen and KLayout (for the integrator core's DRC, LVS and
-extraction), Python 3.11 with the packages in `requirements.txt` (pytest,
-gdstk), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off
-command installed on this machine. Only the last line SIGNOFF PASS of
-`signoff run` means signed off. While rows stand open in `signoff/pending`
-the run ends SIGNOFF OPEN.
+extraction), Yosys and OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME` (for the sequencer's flow), Python 3.11 with the packages in
+`requirements.txt` (pytest, gdstk, and matplotlib for `make plots`), the
+SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed
+on this machine. Only the last line SIGNOFF PASS of `signoff run` means
+signed off; while rows stand open in `signoff/pending` the run ends SIGNOFF
+OPEN.
 
 | target | what it does |
 |---|---|
@@ -135,6 +213,10 @@ the run ends SIGNOFF OPEN.
 | `make convergence` | every whole-column deck at its committed step and at 1 ns, written to `doc/convergence.md` |
 | `make crossings` | each block's shortest bench at six crossings of the ranges, written to `doc/crossings.md` |
 | `make mismatch` | the test signature over 30 mismatch samples at tt, written to `doc/mismatch.md` |
+| `make model-linearity` | the model's transfer, DNL and INL over every code at tt, written to `doc/model_linearity.md` |
+| `make logic` | the sequencer's testbench around the model and its reset test |
+| `make flow` | the sequencer through the OpenROAD flow, with its slack, violations, area and power |
+| `make plots` | the datasheet's plots in `doc/plots/` from the model's record, the mismatch record and runs of the `ota` and `noise` benches at every corner |
 | `make gmid` | the gm/ID tables (`build/gmid/`) from ngspice sweeps of the kit's core devices; the sizes in `spice/` quote them |
 
 ## Runs outside CI
@@ -161,6 +243,16 @@ the integrator core extracted from its layout.
   fixed-seed mismatch samples at tt runs from 125 to 127 (mean 126.80, sigma
   0.60 counts). No sample is outside 125 to 131; three samples sit at 125,
   the lower end of the range.
+- `make model-linearity` (`doc/model_linearity.md`): the model's transfer at
+  tt over every code, with its parameters from the block runs of revision
+  0a5d7b7 (the CDS network's schematic and the extracted core): INL 0.082
+  LSB against the end-point line (code 37), 0.080 LSB against the best-fit
+  line, DNL 0.055 LSB (code 1), and an LSB of 1.566 mV against the ideal
+  1.5625 mV.
+- `make plots` (`doc/plots/`): the model's transfer and its DNL and INL, the
+  mismatch record's signatures, OTA B's loop gain on the extracted core and
+  the noise terms at every corner, from runs of the `ota` and `noise`
+  benches on revision 0a5d7b7.
 
 ## The drawn integrator core
 
@@ -180,12 +272,27 @@ benches can break the loop and bias the input. The extracted netlist has
 11.9 fF across the two Cint halves, beside the kit's MIM model of each
 200 fF unit. The ratio of Cs to Cr, which sets the conversion gain, moves
 by less than 0.1 % with it; whether the kit's model already counts part of
-that capacitance was not checked. A planted layout
-fault (`tests/faults/cint_plates_swapped.patch`, one Cint unit with its
-plates swapped) fails LVS, and a planted circuit fault
-(`tests/faults/row_select_width.patch`, the pixel's row select at a tenth of
-its width) fails `linear_swing`; both are run by the sign-off's fault
-check.
+that capacitance was not checked. The kit's MIM model counts the plate
+area only, each side widened by 0.15 um, so that a 9.85 um unit is exactly
+200 fF, and Magic's capacitance between the plate nets comes on top of it.
+
+## Planted faults
+
+Each is a patch that the sign-off's fault check applies to a copy, and each
+must make its row fail:
+
+| patch | slip | fails |
+|---|---|---|
+| `tests/faults/row_select_width.patch` | the pixel's row select at a tenth of its width | `linear_swing` |
+| `tests/faults/test_capacitor_unit.patch` | one of the two C_T units drawn 6.95 um square (about 100 fF) instead of 9.85 um | `test_signature` |
+| `tests/faults/cint_plates_swapped.patch` | one Cint unit of the drawn core with its plates swapped | LVS of the integrator core |
+| `tests/faults/flip_every_16.patch` | FLIP from bit 4 of the conversion step instead of bit 3, toggling every 16 cycles | `logic_bench` |
+
+The C_T fault moves the model as much as the transistors, since the model
+reads C_T from the netlist. On a copy with the patch applied, the test-mode
+bench at tt gave a signature of 95 against 127, and the model bench in its
+record mode (`--at record=1`, which leaves out the transistor row) read C_T
+as 300.8 fF and gave a model signature of 95.
 
 ## Run times
 
@@ -204,21 +311,22 @@ make the row decks converge (see `make convergence`) cost about 27 % more
 time points and 7 % more time; the 0.1 ns points after the pixel's reset
 release, added since, are about 190 more per row.
 
-Measured on this revision, on this machine (8 cores): the whole of
-`.ci/run` took 2706 s (45 minutes) from a clean clone with an empty HOME, of
-which the spec check of the column's `signoff run` took 2648 s; the machine
-ran nothing else.
-That is over the 30 minutes aimed at. The 15 conversion runs (five levels
-at tt, both ends at ss_cold and ff_hot, and both ends at 125 C at each
-corner), the nine test-mode runs, six of them two rows long, and the power
-row make most of it, with the 30 mismatch samples of the offset bench: 25
-row runs (31 rows) on 8 cores take several rounds. On the same clean clone
-`make row` then took 1085 s: its conversion row 650 s and its two test-mode
-rows 1082 s, side by side (a short block bench ran beside them for about
-3 minutes). A row on this revision thus takes about 11 minutes of one core,
-against the 6 minutes of the profile above, which was measured on an earlier
-revision whose column still ran on the core's schematic; what makes the
-difference was not measured.
+Measured on revision bbc6ccf, on this machine (8 cores): the whole of
+`.ci/run` took 4607 s (77 minutes) from a clean clone with an empty HOME,
+with nothing else running. Of that, the spec check of the column's `signoff
+run` took 3272 s and its fault check 1273 s, most of it the C_T fault's
+three test-mode rows. That is far over the 30 minutes aimed at. In that run
+a conversion row took 600 to 700 s of one core, a one-row test-mode run 630
+to 660 s and a two-row one 1150 to 1330 s; the model bench took 559 s, most
+of it its own transistor test-mode row, the flow 265 s and the logic bench
+1 s. The 15 conversion rows and the six two-row test-mode runs at the
+corners make most of the spec check, since each of 8 cores takes two or
+three rounds of them. An earlier revision's clean clone gave 1085 s for
+`make row` (one conversion row beside a two-row test-mode run); `make row`
+was not timed again on this revision. A row now takes about 10 to 11
+minutes of one core, against the 6 minutes of the profile above, which was
+measured on an earlier revision whose column still ran on the core's
+schematic; what makes the difference was not measured.
 
 ## Layout of the repository
 
@@ -227,9 +335,11 @@ difference was not measured.
 | `spice/` | one leaf block per file, and the upper levels `cds_stage`, `modulator` and `column` |
 | `layout/` | the gdstk script that draws the integrator core |
 | `rtl/` | sequencer and its `d_cosim` wrapper |
-| `benches/` | ngspice testbenches, one per specification row and one per block |
-| `goucol/` | measurement code: bitstream counting, waveform reading, figures of the row benches, noise estimate |
+| `benches/` | ngspice testbenches, one per specification row and one per block, and the sequencer's Icarus testbenches in `benches/logic/` |
+| `goucol/` | measurement code: bitstream counting, waveform reading, figures of the row benches, noise estimate, and the model bench |
 | `tests/` | unit tests of the measurement code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the copies of the locked limits and the open items |
 | `doc/` | datasheet, design review, design failures, recorded runs outside CI, the core's picture |
-| `tools/` | gm/ID sweep, light calibration, the convergence, crossings and mismatch runs |
+| `model/` | the real-number model of the column and its own testbench |
+| `flow/` | the sequencer's OpenROAD flow: configuration, constraints, and the script that times and counts the routed design |
+| `tools/` | gm/ID sweep, light calibration, the convergence, crossings and mismatch runs, the datasheet's plots and results table |
