@@ -72,7 +72,11 @@ counts the ones of the 257 decisions:
 | output | value |
 |---|---|
 | CODE | min(ones, 255), which is dV / 1.5625 mV rounded to the nearest code |
-| SIGNATURE | 2 ones - 257, from -257 to +257 |
+| SIGNATURE | 2 ones - 257, from -257 to +255 |
+
+The first of the 257 counted decisions is the comparator's cleared state
+after INT_RST, which is always 0, so ones runs from 0 to 256 and SIGNATURE
+never reaches +257.
 
 The integrator starts one feedback step below zero (half of Cint is reset
 to VREFN), which puts the final residue midway between two thresholds, so
