@@ -174,7 +174,11 @@ The sequencer takes 262 cells and 2,803 um2 of cell area, 24.1 uW at
 the typical library; its worst slack is hold on a register loop at both
 corners, and setup has 59 ns to spare at the slow corner. Its violations
 are the detailed router's DRC markers, the unrouted nets and the antenna
-check's nets, added up.
+check's nets, added up. The parasitics are the flow's own extraction of the
+routed design at its one nominal corner, used with both libraries; no high-
+or low-RC extraction was made. The stock flow's LVS (`make lvs`) does not
+run on this kit, so opens are counted from the router's report and the
+unrouted nets, not by LVS.
 
 ## Set-up
 
