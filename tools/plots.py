@@ -11,6 +11,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from goucol import post  # noqa: E402
+
 CORNERS = ("ss_cold", "tt", "ff_hot")
 LOOPS = (("p1", "phase 1"), ("p2", "phase 2"), ("rst", "reset"))
 NOISE_TERMS = (
@@ -62,12 +65,7 @@ def _printed(path):
     """name = number lines of a post script's log."""
     if not path.exists():
         raise RecordError(f"{path} is missing")
-    values = {}
-    for line in path.read_text().splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if match:
-            values[match[1]] = float(match[2])
-    return values
+    return post._printed(path.read_text())
 
 
 def ota_loop(folder, out):
@@ -91,18 +89,18 @@ def ota_loop(folder, out):
 
 def noise_terms(folder, out):
     """Input-referred noise terms at each corner, as the noise bench estimates them."""
+    printed = {corner: _printed(folder / "spec" / "noise" / corner / "post.log") for corner in CORNERS}
+    for corner, values in printed.items():
+        for key in [key for key, _ in NOISE_TERMS] + ["input_uv"]:
+            if key not in values:
+                raise RecordError(f"the noise run at {corner} printed no {key}")
     figure, axes = _figure()
     width = 0.8 / len(NOISE_TERMS)
     for index, (key, label) in enumerate(NOISE_TERMS):
-        values = []
-        for corner in CORNERS:
-            printed = _printed(folder / "spec" / "noise" / corner / "post.log")
-            if key not in printed:
-                raise RecordError(f"the noise run at {corner} printed no {key}")
-            values.append(printed[key])
+        values = [printed[corner][key] for corner in CORNERS]
         positions = [corner + (index - len(NOISE_TERMS) / 2 + 0.5) * width for corner in range(len(CORNERS))]
         axes.bar(positions, values, width, label=label)
-    totals = [_printed(folder / "spec" / "noise" / corner / "post.log")["input_uv"] for corner in CORNERS]
+    totals = [printed[corner]["input_uv"] for corner in CORNERS]
     for position, total in enumerate(totals):
         axes.text(position, total * 1.02, f"total {total:.0f}", ha="center", fontsize=7)
     axes.set_xticks(range(len(CORNERS)), CORNERS)
