@@ -32,7 +32,7 @@ gmid: deps
 	$(PYTHON) tools/gmid.py build
 
 # one normal row at LEVEL and a pair of test-mode rows (no offset, then 20 mV), at tt and 27 C, side by side
-row: deps rtl
+row: deps rtl layout
 	rm -rf build/row
 	mkdir -p build/row
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt --at level=$(LEVEL) --at temp=27 --out build/row/conversion > build/row/conversion.log 2>&1 & conversion=$$!; \
@@ -42,15 +42,15 @@ row: deps rtl
 	$(PYTHON) -m goucol.row build/row && exit $$status
 
 # every whole-column deck at its committed step and at 1 ns, recorded in doc/convergence.md
-convergence: deps rtl
+convergence: deps rtl layout
 	$(PYTHON) tools/convergence.py --out build/convergence --report doc/convergence.md
 
 # each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.md
-crossings: deps rtl
+crossings: deps rtl layout
 	$(PYTHON) tools/crossings.py --out build/crossings --report doc/crossings.md
 
 # the test signature over 30 mismatch samples at tt, recorded in doc/mismatch.md
-mismatch: deps rtl
+mismatch: deps rtl layout
 	$(PYTHON) tools/mismatch.py --samples 30 --out build/mismatch/runs --report doc/mismatch.md
 
 # the model's transfer, DNL and INL over every code at tt, recorded in doc/model_linearity.md
