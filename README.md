@@ -185,7 +185,7 @@ unrouted nets, not by LVS.
 On a fresh machine with the tools below, one command converts a row at the
 typical corner (half scale) beside a pair of test-mode rows (no offset, then
 20 mV of column offset), and ends by printing CODE and SIGNATURE on lines of
-their own (about 18 minutes):
+their own (18 to 26 minutes, see the run times below):
 
     make row
 
@@ -325,9 +325,11 @@ to 660 s and a two-row one 1150 to 1330 s; the model bench took 559 s, most
 of it its own transistor test-mode row, the flow 265 s and the logic bench
 1 s. The 15 conversion rows and the six two-row test-mode runs at the
 corners make most of the spec check, since each of 8 cores takes two or
-three rounds of them. An earlier revision's clean clone gave 1085 s for
-`make row` (one conversion row beside a two-row test-mode run); `make row`
-was not timed again on this revision. A row now takes about 10 to 11
+three rounds of them. On a fresh clone of revision ee6c51f `make row` took
+1583 s (conversion row 898 s, two test-mode rows 1575 s, side by side) and
+printed CODE = 123 and SIGNATURE = 127, while a second `.ci/run` used every
+core of the machine; on an idle machine an earlier revision's clone gave
+1085 s. A row now takes about 10 to 11
 minutes of one core, against the 6 minutes of the profile above, which was
 measured on an earlier revision whose column still ran on the core's
 schematic; what makes the difference was not measured.

@@ -79,6 +79,8 @@ those of the CI run in the README.
 - **Reset level of FD not converged at ff_hot.** The pixel's PMOS reset switch leaves FD about 200 mV above VDD when RST_N rises, and at ff_hot, where the follower is in triode at that level, the charge it leaves moved the column's reset-minus-signal by 2.4 mV between the 10 ns deck and its 1 ns check (0.54 against 1.08 LSB at 90 % of full scale, `make convergence`). The jump takes under 0.5 ns. The row decks now force 0.1 ns points for 10 ns after RST_N rises before AZ, then 1 ns points up to 100 ns; on that row the committed deck and its 1 ns check then gave 1.060 and 1.042 LSB, with the same code.
 - **Convergence check stopped on the offset bench.** `make convergence` ran the offset bench through `signoff sim`, which also ran its 30 mismatch samples, and the tool then found 30 runs where it expected one and stopped. It now asks for the nominal run only (`--samples 0`), as `make crossings` does.
 
+- **`make row` stopping on a fresh clone.** Once every whole-column run took the integrator core from its layout, `make row` (and the convergence, crossings and mismatch targets) still built only the RTL first, so on a clone with no `build/` every run stopped in seconds with "there is no file build/layout/integrator_core.gds". Earlier timings of `make row` had been taken on clones that CI had already built. These targets now draw the core first.
+
 - **Conversion levels off target at the corners.** A photocurrent scaled from the tt response gave 405 mV instead of 360 mV at 90 % of full scale at ss_cold, which clips the code at 255. The pixel's drop follows dV = k iph + b with a dark step b of -8 to -22 mV, so the conversion bench now sets the light from k and b measured at each corner.
 
 - **Kit photodiode driven into forward bias.** With the light on for the whole row the photodiode falls below 0 V during the conversion, and at -0.1 V the kit diode beside the TX transistor stops ngspice with "timestep too small". The bench's light now fades out as the photodiode reaches 0 V. The photodiode still empties during the conversion, but it no longer spills over TX into FD.
