@@ -36,8 +36,10 @@ through the kit's stock OpenROAD flow on sky130_fd_sc_hd (`flow/`).
 
 ## Results
 
-Figures from one CI run, `.ci/run` on a clean clone of revision bbc6ccf
-(the revision after it changes only documents). There `signoff run
+Figures from one CI run, `.ci/run` on a clean clone of revision bbc6ccf.
+A second run on a clean clone of ee6c51f, whose changes since then touch
+only documents, the plot script and the prerequisites of make targets that
+CI does not run, gave every figure the same. There `signoff run
 signoff/goucol.toml` ended SIGNOFF PASS, with nothing open, and `signoff
 run signoff/integrator_core.toml` ended SIGNOFF PASS, simulated in ngspice
 with the kit's models. The integrator core is
@@ -327,8 +329,8 @@ of it its own transistor test-mode row, the flow 265 s and the logic bench
 corners make most of the spec check, since each of 8 cores takes two or
 three rounds of them. On a fresh clone of revision ee6c51f `make row` took
 1583 s (conversion row 898 s, two test-mode rows 1575 s, side by side) and
-printed CODE = 123 and SIGNATURE = 127, while a second `.ci/run` used every
-core of the machine; on an idle machine an earlier revision's clone gave
+printed CODE = 123 and SIGNATURE = 127, while the second `.ci/run` (4916 s,
+exit 0) used every core of the machine; on an idle machine an earlier revision's clone gave
 1085 s. A row now takes about 10 to 11
 minutes of one core, against the 6 minutes of the profile above, which was
 measured on an earlier revision whose column still ran on the core's
