@@ -9,12 +9,12 @@ vvclamp vclamp_source 0 pwl(0 0.6 59u 0.6 59.1u {0.6+offset_mv/1000})
 vtest test_source 0 {vdd}
 
 * The second row is simulated only when an offset is asked for.
-.save v(clk) v(d) v(run) v(flip) v(valid) v(code_v) v(signature_v) v(vcds) v(vint) v(vcm) v(vclamp) v(az) v(sh)
+.save v(clk) v(d) v(run) v(flip) v(valid) v(code_v) v(signature_v) v(vcds) v(vint) v(vcm) v(vclamp) v(az) v(sh) v(xcolumn.xmodulator.cmp)
 .tran 10n {offset_mv == 0 ? 57.8u : 115.2u} 0 {max_step}
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata test_mode.txt v(clk) v(d) v(run) v(flip) v(valid) v(code_v) v(signature_v) v(vcds) v(vint) v(vcm) v(vclamp) v(az) v(sh)
+wrdata test_mode.txt v(clk) v(d) v(run) v(flip) v(valid) v(code_v) v(signature_v) v(vcds) v(vint) v(vcm) v(vclamp) v(az) v(sh) v(xcolumn.xmodulator.cmp)
 .endc
 .end

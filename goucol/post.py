@@ -13,6 +13,9 @@ from .waveform import Waveforms, sample_decisions
 # levels of the bench's readout nodes: code_v and signature_v carry one volt per count
 READ_DELAY = 20e-9
 
+# the comparator's clock inside the column, whose rising edge is the decision instant
+COMPARATOR_CLOCK = "xcolumn.xmodulator.cmp"
+
 
 def _level(waves):
     return max(waves["clk"]) / 2
@@ -75,6 +78,15 @@ def conversion(folder):
     }
 
 
+def decision_instant(waves, level, edges):
+    """The comparator clock's last rising edge before the residue decision is sampled."""
+    rising = waves.crossings(COMPARATOR_CLOCK, level, +1, after=edges[-2])
+    rising = [when for when in rising if when < edges[-1]]
+    if not rising:
+        raise MeasureError(f"the comparator clock never rose between {edges[-2] * 1e6:.3f} and {edges[-1] * 1e6:.3f} us")
+    return rising[-1]
+
+
 def test_mode(folder):
     """The signature of the first row and, where the run holds a second row with an offset, its shift."""
     waves = Waveforms.read(folder / "test_mode.txt")
@@ -83,8 +95,8 @@ def test_mode(folder):
     signatures, residues, offsets = [], [], []
     for run_rise, valid_rise in zip(runs[:2], valids[:2]):
         count, edges = _conversion(waves, run_rise, level, test=True)
-        # VINT against VCM at the residue decision, ideally 100 mV from the threshold either way
-        decided = edges[-1] - 102e-9
+        # VINT against VCM as the comparator takes the residue decision, ideally 100 mV from its threshold
+        decided = decision_instant(waves, level, edges)
         residues.append((waves.at("vint", decided) - waves.at("vcm", decided)) * 1e3)
         offsets.append((waves.at("vclamp", decided) - waves.at("vcm", decided)) * 1e3)
         signature = _signed(_register(waves, valid_rise, "signature_v", 10), 10)
@@ -92,13 +104,14 @@ def test_mode(folder):
             raise MeasureError(f"the sequencer's SIGNATURE {signature} differs from {measure.signature(count)}, from {count} ones")
         signatures.append(signature)
     if len(signatures) == 1:
-        return {"signature": signatures[0], "residue_mv": residues[0]}
+        return {"signature": signatures[0], "residue_mv": residues[0], "residue_margin_mv": abs(residues[0])}
     offset = offsets[1] - offsets[0]
     if abs(offset) < 1.0:
         raise MeasureError(f"the second row carries {offset:.3f} mV of column offset, too little to judge its rejection")
     return {
         "signature": signatures[0],
         "residue_mv": residues[0],
+        "residue_margin_mv": abs(residues[0]),
         "signature_offset": signatures[1],
         "residue_offset_mv": residues[1],
         "offset_mv": offset,

@@ -8,7 +8,10 @@ from goucol import measure
 PERIOD_STEPS = 200
 VDD = 1.8
 VCM = 0.6
-ROW_NAMES = ["clk", "d", "run", "flip", "valid", "code_v", "signature_v", "col", "fd", "vcds", "az", "sh", "vint", "vcm", "vclamp"]
+ROW_NAMES = ["clk", "d", "run", "flip", "valid", "code_v", "signature_v", "col", "fd", "vcds", "az", "sh", "vint", "vcm", "vclamp",
+             "xcolumn.xmodulator.cmp"]
+# the comparator clock rises this many steps after CLK and falls when phase 1 starts
+COMPARATOR_RISE, COMPARATOR_FALL = 2, 8
 CASES = Path(__file__).parent / "cases"
 
 
@@ -21,11 +24,13 @@ def row_trace(inputs, flip=None, gain=1.0, start=-measure.VREF):
     return measure.integrate([gain * value for value in inputs], flip, start=start)
 
 
-def rows(traces, flip, codes, signatures, delta=0.2503, offsets=None, start_cycles=4):
+def rows(traces, flip, codes, signatures, delta=0.2503, offsets=None, start_cycles=4, kick=0.0):
     """Rows at 1 ns per point: controls 3 ns after rising edges, VINT moving 5 ns into phase 2.
 
     traces holds (decisions, states) per row. VINT is VCM plus half the state,
-    as the integrator's Cs/Cint of one half scales the normalised state.
+    as the integrator's Cs/Cint of one half scales the normalised state. kick
+    moves VINT from each rising CLK edge to the middle of the period, before
+    the comparator clock rises.
     """
     offsets = offsets or [0.0] * len(traces)
     cycles_per_row = start_cycles + measure.DECISIONS + 2
@@ -52,9 +57,11 @@ def rows(traces, flip, codes, signatures, delta=0.2503, offsets=None, start_cycl
         local_cycle = local - start_cycles
         moved = local_cycle + (1 if inside >= PERIOD_STEPS // 2 + 5 else 0)
         state = states[min(max(moved, 0), measure.DECISIONS - 1)] if row < count else states[-1]
-        vint = VCM + state / 2
+        vint = VCM + state / 2 + (kick if inside < PERIOD_STEPS // 2 else 0.0)
+        comparator = VDD if COMPARATOR_RISE <= inside < COMPARATOR_FALL else 0.0
         vclamp = VCM + offsets[row]
-        values = [clk, decision, run, flip_level, valid, codes[row], signatures[row], col, 1.2, vclamp + delta, az, sh, vint, VCM, vclamp]
+        values = [clk, decision, run, flip_level, valid, codes[row], signatures[row], col, 1.2, vclamp + delta, az, sh, vint, VCM, vclamp,
+                  comparator]
         lines.append(" ".join(f"{value:.9e}" for value in [index * 1e-9] + values))
     return "time " + " ".join(f"v({name})" for name in ROW_NAMES) + "\n" + "\n".join(lines) + "\n"
 

@@ -60,6 +60,38 @@ def test_test_mode_residue_is_taken_at_the_last_decision(tmp_path):
     assert figures["residue_mv"] == pytest.approx(expected["residue_mv"], abs=1e-3) != pytest.approx(-100.0)
 
 
+def test_test_mode_residue_is_taken_as_the_comparator_clock_rises(tmp_path):
+    flip = measure.flips(True)
+    trace = synthetic.row_trace([(-0.1 if level else 0.1) for level in flip], flip)
+    signature = measure.signature(measure.ones(trace[0])) % 1024
+    (tmp_path / "test_mode.txt").write_text(synthetic.rows([trace], flip, [0], [signature], kick=-0.012))
+    figures = post.test_mode(tmp_path)
+    assert figures["residue_mv"] == pytest.approx(88.0, abs=1e-3)
+    assert figures["residue_margin_mv"] == pytest.approx(88.0, abs=1e-3)
+
+
+def test_test_mode_margin_is_the_distance_from_the_threshold(tmp_path):
+    flip = measure.flips(True)
+    trace = synthetic.row_trace([(-0.1 if level else 0.1) for level in flip], flip, start=0.0)
+    signature = measure.signature(measure.ones(trace[0])) % 1024
+    (tmp_path / "test_mode.txt").write_text(synthetic.rows([trace], flip, [0], [signature], kick=-0.140))
+    figures = post.test_mode(tmp_path)
+    assert figures["residue_mv"] < 0
+    assert figures["residue_margin_mv"] == pytest.approx(-figures["residue_mv"], abs=1e-9)
+
+
+def test_test_mode_needs_the_comparator_clock(tmp_path):
+    flip = measure.flips(True)
+    trace = synthetic.row_trace([(-0.1 if level else 0.1) for level in flip], flip)
+    signature = measure.signature(measure.ones(trace[0])) % 1024
+    text = synthetic.rows([trace], flip, [0], [signature])
+    lines = text.split("\n")
+    lines = [lines[0]] + [" ".join(line.split()[:-1] + ["0"]) for line in lines[1:] if line]
+    (tmp_path / "test_mode.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="comparator clock"):
+        post.test_mode(tmp_path)
+
+
 def test_test_mode_needs_an_offset_in_the_second_row(tmp_path):
     flip = measure.flips(True)
     trace = synthetic.row_trace([(-0.1 if level else 0.1) for level in flip], flip)
@@ -197,7 +229,7 @@ def test_test_mode_with_one_row_gives_the_signature_alone(tmp_path):
     flip = measure.flips(True)
     trace = synthetic.row_trace([(-0.1 if level else 0.1) for level in flip], flip)
     (tmp_path / "test_mode.txt").write_text(synthetic.rows([trace], flip, [0], [measure.signature(measure.ones(trace[0])) % 1024]))
-    assert post.test_mode(tmp_path) == {"signature": 127, "residue_mv": pytest.approx(100.0)}
+    assert post.test_mode(tmp_path) == {"signature": 127, "residue_mv": pytest.approx(100.0), "residue_margin_mv": pytest.approx(100.0)}
 
 
 # worst of the loop configurations
