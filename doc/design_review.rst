@@ -327,3 +327,22 @@ were worked through analytically and with small decks of the kit's devices.
        The junction stays out of the simulated schematic for the reason in
        P4.
      - The datasheet's power-up section.
+
+Review of the built column
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Wiring from OTA B's inverting input to ci_in, VINT, p1 and p2 left
+       the test residue 10 to 12 mV from threshold.
+     - serious
+     - That input runs shielded on metal 4; p1 and p2 couple equally.
+     - ``test_residue_margin``; ``make test-corners``.

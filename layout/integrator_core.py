@@ -111,24 +111,34 @@ ROWS = [
 PASSIVES = [("resistor", 1)]
 
 # MIM units of 200 fF in one row inside a ring of dummies, left to right: (name, top plate, bottom
-# plate), and the lanes in the gaps between them, which run to the switch row. Cs and Cr meet on one
-# amp_inn lane in the middle, which goes straight up to the summing strip and the input pair. The vss
-# lanes keep ci_in off the bottom plates of Cs and Cr: a coupling to cr_in would carry the previous
-# decision into the next one. The delay capacitor takes the ring's corner next to the resistor,
-# where no active unit sees it.
+# plate), and the lanes in the gaps between them, which run to the switch row. The top plates of Cs
+# and Cr meet on metal 4 over the middle lane, a vss shield, and leave on the inverting input's own
+# spine (see draw_inverting_input). The outer vss lanes keep ci_in off the bottom plates of Cs and Cr:
+# a coupling to cr_in would carry the previous decision into the next one. The delay capacitor takes
+# the ring's corner next to the resistor, where no active unit sees it.
 UNIT = 9.85
 ARRAY = [("cint1", "ci_in", "ci1_out"), ("cs", "amp_inn", "cs_in"),
          ("cr", "amp_inn", "cr_in"), ("cint2", "ci_in", "ci2_out")]
-LANES = [("ci1_out", "ci_in", "vss"), ("cs_in", "amp_inn", "cr_in"), ("vss", "ci_in", "ci2_out")]
+LANES = [("ci1_out", "ci_in", "vss"), ("cs_in", "vss", "cr_in"), ("vss", "ci_in", "ci2_out")]
 DELAY_CAP = ("rst_rc", "vss")
 DELAY_RES = (0.35, 297, 12, "int_fb", "rst_rc")  # width, length, straight segments in series, ends
 
 # Tracks that go first in their bands, next to the row below, and last, next to the row above after
-# a spare track (None marks another spare). The p1, p2 and int_fb gate wires beside the amp_inn spine
-# stay short, so that the p1 and p2 couplings to amp_inn nearly cancel. amp_inn's only neighbour is
-# ci_in, which joins it in phase 2, and the output side keeps a track away from ci_in.
+# a spare track (None marks another spare). The output side keeps a track away from ci_in.
 FIRST = ("p2", "p1", "int_fb")
-LAST = ("ci2_out", "ci1_out", "vint", None, "ci_in", "amp_inn")
+LAST = ("ci2_out", "ci1_out", "vint", None, "ci_in")
+
+# The phase lines whose couplings to OTA B's inverting input must cancel reach the summing strip
+# from opposite sides, so that neither track passes over the other's side of the inverting input.
+SIDES = {"p1": -1, "p2": +1}
+
+# OTA B's inverting input is not routed in the channels. In phase 1 it sits at VCM while ci_in floats
+# one integrator state away and VINT returns to VCM, so any wiring capacitance to ci_in or VINT hands
+# Cx/Cint of the state back each cycle, and a clock edge that lands on it adds a fixed charge each
+# cycle. It runs on metal 4 over a vss shield on metal 3 (SHIELD um either side of the spine), and
+# drops to metal 1 only onto its own contacts.
+INVERTING = "amp_inn"
+SPINE, SHIELD, HOLE = 0.5, 1.5, 0.7
 
 SD = 0.36  # source and drain strips between gates
 PITCH = 0.6  # routing tracks
@@ -302,8 +312,7 @@ def summing_strip():
     """sfb, sci and srst_ci in one strip: vint, p1, amp_inn, p2, ci_in, int_fb, amp_inn.
 
     sfb and sci share an amp_inn strip, so that the two switches whose charge must cancel see the
-    same junction. amp_inn leaves by the outer strip, next to the strip's own body tap and away
-    from the p1 and p2 gate wires."""
+    same junction, with p1 on one side of it and p2 on the other."""
     model, _, length, __, vint, p1, amp_inn, body = DEVICES["sfb"]
     ci_in, p2, int_fb = DEVICES["sci"][4], DEVICES["sci"][5], DEVICES["srst_ci"][5]
     return model, length, DEVICES["sfb"][1], [vint, amp_inn, ci_in, amp_inn], [p1, p2, int_fb], body
@@ -417,6 +426,15 @@ def draw_array(d):
             if net == "vss":
                 d.box(M3, x - 0.2, bar, x + 0.2, frame_top + 0.6)
                 d.square(VIA2, x, bar + 0.25, 0.2)
+                # beside a Cint top plate the lane gets metal 4 too, level with the plates; the
+                # lane between Cs and Cr lies under their own metal 4
+                plates = {ARRAY[g][1], ARRAY[g + 1][1]}
+                if plates == {INVERTING}:
+                    d.places["shield"] = (x, x)
+                elif INVERTING in plates:
+                    d.box(M4, x - 0.2, bar + 1.0, x + 0.2, frame_top)
+                    for y in (bar + 1.3, frame_top - 0.3):
+                        d.square(VIA3, x, y, 0.2)
                 continue
             reach[g, net] = x
             d.places[(g, net)] = (x, x)
@@ -439,6 +457,77 @@ def draw_array(d):
     for (g, net), x in reach.items():
         top = any(net == unit[1] for unit in ARRAY)
         d.terminal(net, x, middle + (1.5 if top else -0.5), "down", M3, 0.4)
+
+    # the top plates of Cs and Cr, joined over the middle lane and run to the array's edge
+    cs, cr = (columns[1 + [unit[0] for unit in ARRAY].index(name)] for name in ("cs", "cr"))
+    lane = d.places["shield"][0]
+    d.box(M4, cs + plate - 0.64, middle + 0.5, cr + 0.64, middle + 1.5)
+    d.box(M4, lane - SPINE / 2, bar, lane + SPINE / 2, middle + 1.5)
+
+
+def drop(d, x, y, width=0.29, height=0.4):
+    """A via stack from metal 4 down to a metal 1 pad at x, y, or to metal 2 without a pad size."""
+    if width:
+        d.box(M1, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+        d.square(VIA1, x, y, 0.15)
+    d.square(M2, x, y, 0.4)
+    d.square(VIA2, x, y, 0.2)
+    d.square(M3, x, y, 0.5)
+    d.square(VIA3, x, y, 0.2)
+    d.square(M4, x, y, 0.5)
+
+
+def shield(d, x0, y0, x1, y1, holes):
+    """A metal 3 rectangle with square holes (centre x, y) of half-width HOLE, cut into boxes."""
+    cuts = sorted({y0, y1} | {y for _, hy in holes for y in (hy - HOLE, hy + HOLE) if y0 < y < y1})
+    for low, high in zip(cuts, cuts[1:]):
+        inside = sorted(hx for hx, hy in holes if hy - HOLE <= low and high <= hy + HOLE)
+        left = x0
+        for hx in inside:
+            if hx - HOLE > left:
+                d.box(M3, left, low, hx - HOLE, high)
+            left = max(left, hx + HOLE)
+        if left < x1:
+            d.box(M3, left, low, x1, high)
+
+
+def draw_inverting_input(d, axis, array_top, narrow_top, contacts, gate):
+    """OTA B's inverting input: a metal 4 spine on the axis from the array to the input pair's gate
+    contact, over a vss shield, dropping onto the summing strip's contact between p1 and p2 and onto
+    the pair's gate contact.
+
+    The drop between p1 and p2 sees both gates alike, so their charges cancel, and a vss bar on
+    metal 2 keeps the p1 and p2 tracks above the gate contacts off it. The strip's other amp_inn
+    contact leaves on metal 2 away from ci_in's contact, past the strip's body tap, and meets a
+    metal 4 jog over the shield below the strip. Between the array and the top of the Cs and Cr
+    tracks the shield is the middle lane's width, since the cs_in and cr_in lanes run either side
+    of it; above, it covers the strip and SHIELD either side of the axis. Returns the shield's x
+    span."""
+    (near, strip_y), (far, _) = sorted(contacts, key=lambda contact: abs(contact[0] - axis))
+    below = strip_y - DEVICES["sfb"][1] / 2 - 1.2
+    side = far + 1.4
+    left, right = min(axis - SHIELD, side - 1.0), max(axis + SHIELD, side + 1.0)
+
+    # spine, drops and the jog to the far contact
+    d.box(M4, axis - SPINE / 2, array_top - 1.0, axis + SPINE / 2, gate[1])
+    drop(d, near, strip_y, 0.26, 0.7)
+    d.box(M1, far - 0.13, strip_y - 0.35, far + 0.13, strip_y + 0.35)
+    d.square(VIA1, far, strip_y, 0.15)
+    d.box(M2, far - 0.2, strip_y - 0.2, side + 0.2, strip_y + 0.2)
+    d.box(M2, side - 0.2, below, side + 0.2, strip_y + 0.2)
+    drop(d, side, below, None)
+    d.box(M4, min(near, side) - SPINE / 2, below - SPINE / 2, max(near, side) + SPINE / 2, below + SPINE / 2)
+    drop(d, *gate)
+    d.label(INVERTING, *gate)
+
+    # shields
+    d.box(M3, axis - 0.2, array_top - 0.5, axis + 0.2, narrow_top)
+    shield(d, left, narrow_top, right, gate[1] - HOLE - 0.3, [(near, strip_y), (side, below)])
+    guard = strip_y + DEVICES["sfb"][1] / 2 + 0.75
+    d.box(M2, left, guard - 0.15, right, guard + 0.15)
+    for x in (left + 0.2, right - 0.2):
+        d.square(VIA2, x, guard, 0.2)
+    return left, right
 
 
 def draw_resistor(d, x, y):
@@ -495,11 +584,13 @@ def main(out):
         low, high = block.places[name]
         return (low + high) / 2
 
-    axis = blocks[1].places["summing"][1] - SD / 2
-    shifts = [axis - centre(array, (1, "amp_inn")), 0.0, axis - centre(blocks[2], "pair")]
+    # the axis runs through the summing strip's amp_inn contact between the p1 and p2 gates
+    axis = blocks[1].places["summing"][0] + SD / 2 + SD + DEVICES["sfb"][2]
+    shifts = [axis - centre(array, "shield"), 0.0, axis - centre(blocks[2], "pair")]
     shifts += [axis - (block.left() + block.right()) / 2 for block in blocks[3:]]
     least = min(shift + block.left() for shift, block in zip(shifts, blocks))
     shifts = [shift - least for shift in shifts]
+    axis -= least
 
     # channel k lies between blocks k - 1 and k: a lower band of tracks for the wires coming up from
     # below and an upper band for those coming down. The array's lanes are on metal 3, clear of the
@@ -512,11 +603,12 @@ def main(out):
     nets = {}
     for number, block in enumerate(blocks):
         for terminal in block.terminals:
-            nets.setdefault(band(number, terminal[3]), set()).add(terminal[0])
+            if terminal[0] != INVERTING:
+                nets.setdefault(band(number, terminal[3]), set()).add(terminal[0])
     for passive, row in passives:
         for terminal in passive.terminals:
             nets.setdefault((row, "up"), set()).add(terminal[0])
-    d, wires, tracks, bottoms, y = Drawing(), [], {}, [], 0.0
+    d, wires, tracks, bottoms, y, inverting = Drawing(), [], {}, [], 0.0, []
     for k in range(len(blocks) + 1):
         if k:
             y += 0.8
@@ -534,7 +626,8 @@ def main(out):
         if k < len(blocks):
             bottoms.append(y)
             placed = d.add(blocks[k], shifts[k], y - blocks[k].bottom())
-            wires += [(band(k, terminal[3]), terminal) for terminal in placed]
+            wires += [(band(k, terminal[3]), terminal) for terminal in placed if terminal[0] != INVERTING]
+            inverting += [(k, terminal) for terminal in placed if terminal[0] == INVERTING]
             y += blocks[k].top() - blocks[k].bottom()
     # each passive clears the rows beside it and the rows whose channel tracks it reaches
     spans = [(bottoms[k], bottoms[k] + blocks[k].top() - blocks[k].bottom()) for k in range(len(blocks))]
@@ -549,6 +642,18 @@ def main(out):
         wires += [((row, "up"), terminal) for terminal in d.add(passive, x0, y0 - passive.bottom())]
         obstacles.append((x0 - 1.0, x0 + passive.right() + 1.0, y0 - 1.0, y1 + 1.0))
     right, top = max(box[3] for box in d.boxes), max(max(box[4] for box in d.boxes), y)
+
+    # OTA B's inverting input by hand; the flipped switch row's terminals sit at the outer ends of
+    # the summing strip's contact columns
+    height = DEVICES["sfb"][1]
+    inset = height / 2 - (spread(0.12, height - 0.12, 0.17, 0.36)[0] - 0.145)
+    strip = [(x, y - inset) for k, (_, x, y, *__) in inverting if k == 1]
+    gates = [(x, y - 0.145) for k, (_, x, y, *__) in inverting if k == 2]
+    if len(strip) != 2 or len(gates) != 1:
+        sys.exit("integrator_core: the inverting input needs two strip contacts and one pair gate contact")
+    narrow = max(tracks[1, "up", net] for net in ("cs_in", "cr_in")) + 0.6
+    low, high = draw_inverting_input(d, axis, spans[0][1], narrow, strip, gates[0])
+    obstacles.append((low - 0.8, high + 0.8, spans[0][1], gates[0][1] + 1.0))
 
     # supply rings, vdd outside vss; their tracks end on the left sides
     ring = {"vss": (-4.0, right + 2.0, top + 2.0), "vdd": (-7.0, right + 5.0, top + 5.0)}
@@ -565,7 +670,7 @@ def main(out):
     taken = [(net, x, min(y, tracks[k, half, net]), max(y, tracks[k, half, net]))
              for (k, half), (net, x, y, _, layer, __) in wires if layer == M3]
     spines = {}
-    for net in sorted(set(by_net) - {"vdd", "vss"} | set(PORTS) - {"vdd", "vss"},
+    for net in sorted(set(by_net) - {"vdd", "vss"} | set(PORTS) - {"vdd", "vss", INVERTING},
                       key=lambda net: (-len(by_net.get(net, ())), net)):
         if len(by_net.get(net, ())) == 1 and net not in PORTS:
             continue
@@ -582,9 +687,10 @@ def main(out):
 
         slots = sorted(lanes | {1.0 + 0.8 * n for n in range(int((right - 2.0) / 0.8))}, key=cost)
         slot = next(slot for slot in slots
-                    if all(other == net and slot == x or abs(slot - x) >= (3.0 if "amp_inn" in (net, other) else 0.8)
+                    if all(other == net and slot == x or abs(slot - x) >= 0.8
                            or y0 > b + 0.6 or y1 < a - 0.6 for other, x, a, b in taken)
-                    and not any(a < slot < b and y0 < e and c < y1 for a, b, c, e in obstacles))
+                    and not any(a < slot < b and y0 < e and c < y1 for a, b, c, e in obstacles)
+                    and (slot - axis) * SIDES.get(net, 0) >= 0)
         taken.append((net, slot, y0, y1))
         spines[net] = slot
         d.box(M3, slot - 0.2, y0, slot + 0.2, y1)
