@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/goucol.toml
 LEVEL ?= 0.5
 
-.PHONY: all deps rtl gmid layout layout-png row convergence crossings mismatch model-linearity logic flow plots tests test check clean
+.PHONY: all deps rtl gmid layout layout-png row convergence crossings test-corners mismatch model-linearity logic flow plots tests test check clean
 
 all: rtl
 
@@ -48,6 +48,11 @@ convergence: deps rtl layout
 # each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.md
 crossings: deps rtl layout
 	$(PYTHON) tools/crossings.py --out build/crossings --report doc/crossings.md
+
+# the test mode's residue and offset rejection at every crossing of supply and temperature with
+# each transistor corner, recorded in doc/test_mode_corners.md
+test-corners: deps rtl layout
+	$(PYTHON) tools/test_corners.py --out build/test-corners --report doc/test_mode_corners.md
 
 # the test signature over 30 mismatch samples at tt, recorded in doc/mismatch.md
 mismatch: deps rtl layout
