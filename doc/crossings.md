@@ -40,7 +40,7 @@ judged against the specification's limits at that crossing.
 
 | crossing | settle_us | isink_ua | ia_ua | ib_ua | rows |
 |---|---|---|---|---|---|
-| ss_cold_passives_typical | 1.882 | 0.8132 | 1.646 | 1.646 | self-biased reference within 1% of its f: 1.8817 us, met on the schematic |
+| ss_cold_passives_typical | 1.882 | 0.8132 | 1.646 | 1.646 | self-biased reference within 1% of its f: 1.8819 us, met on the schematic |
 | ff_hot_low_supply | 0 | 1.131 | 2.264 | 2.264 | self-biased reference within 1% of its f: 0 us, met on the schematic |
 | tt_passives_high | 0 | 0.8484 | 1.707 | 1.707 | self-biased reference within 1% of its f: 0 us, met on the schematic |
 | tt_passives_low | 0 | 1.219 | 2.451 | 2.451 | self-biased reference within 1% of its f: 0 us, met on the schematic |
@@ -51,34 +51,34 @@ judged against the specification's limits at that crossing.
 
 | crossing | phase_margin_deg | pm_az | pm_amp | tail_margin_mv | tau_amp_ns | rows |
 |---|---|---|---|---|---|---|
-| ss_cold_passives_typical | 72.96 | 84.81 | 81.01 | 321.4 | 10.31 | CDS stage loop phase margin, the worst o: 72.959 deg, met on the schematic |
-| ff_hot_low_supply | 65.8 | 82.44 | 75.07 | 687.5 | 8.658 | CDS stage loop phase margin, the worst o: 65.805 deg, met on the schematic |
-| tt_passives_high | 69.92 | 85.07 | 78.84 | 691.8 | 10.54 | CDS stage loop phase margin, the worst o: 69.919 deg, met on the schematic |
-| tt_passives_low | 66.79 | 83.44 | 75.85 | 652.6 | 6.767 | CDS stage loop phase margin, the worst o: 66.791 deg, met on the schematic |
-| ss_cold_passives_low | 70.95 | 83.84 | 79.3 | 303.5 | 7.905 | CDS stage loop phase margin, the worst o: 70.948 deg, met on the schematic |
-| ff_hot_passives_high | 65.06 | 84.35 | 74.77 | 1055 | 9.735 | CDS stage loop phase margin, the worst o: 65.058 deg, met on the schematic |
+| ss_cold_passives_typical | 72.95 | 84.81 | 80.94 | 321.4 | 10.32 | CDS stage loop phase margin, the worst o: 72.954 deg, met on the schematic |
+| ff_hot_low_supply | 65.8 | 82.44 | 75 | 687.5 | 8.668 | CDS stage loop phase margin, the worst o: 65.799 deg, met on the schematic |
+| tt_passives_high | 69.91 | 85.07 | 78.77 | 691.8 | 10.56 | CDS stage loop phase margin, the worst o: 69.914 deg, met on the schematic |
+| tt_passives_low | 66.78 | 83.43 | 75.77 | 652.6 | 6.775 | CDS stage loop phase margin, the worst o: 66.784 deg, met on the schematic |
+| ss_cold_passives_low | 70.94 | 83.84 | 79.23 | 303.5 | 7.916 | CDS stage loop phase margin, the worst o: 70.942 deg, met on the schematic |
+| ff_hot_passives_high | 65.05 | 84.35 | 74.71 | 1055 | 9.746 | CDS stage loop phase margin, the worst o: 65.052 deg, met on the schematic |
 
 ## integrator core (bench `ota`)
 
 | crossing | gain_db | phase_margin_deg | pm_p1 | pm_p2 | pm_rst | tau_p2_ns | rows |
 |---|---|---|---|---|---|---|---|
-| ss_cold_passives_typical | 70.2 | 80.81 | 80.81 | 86.22 | 91.2 | 9.255 | integrator OTA DC gain in its loop, extr: 70.198 dB, met on the schematic; integrator loop phase margin with its re: 80.814 deg, met on the schematic |
-| ff_hot_low_supply | 65.23 | 77.99 | 77.99 | 81.04 | 92.65 | 8.187 | integrator OTA DC gain in its loop, extr: 65.23 dB, met on the schematic; integrator loop phase margin with its re: 77.992 deg, met on the schematic |
-| tt_passives_high | 69.15 | 81.11 | 81.11 | 83.09 | 90.46 | 9.848 | integrator OTA DC gain in its loop, extr: 69.146 dB, met on the schematic; integrator loop phase margin with its re: 81.107 deg, met on the schematic |
-| tt_passives_low | 68.93 | 77.77 | 77.77 | 80.72 | 89.99 | 6.243 | integrator OTA DC gain in its loop, extr: 68.926 dB, met on the schematic; integrator loop phase margin with its re: 77.768 deg, met on the schematic |
-| ss_cold_passives_low | 70.64 | 78.98 | 78.98 | 85.27 | 91.24 | 7.013 | integrator OTA DC gain in its loop, extr: 70.645 dB, met on the schematic; integrator loop phase margin with its re: 78.982 deg, met on the schematic |
-| ff_hot_passives_high | 65.99 | 80.35 | 80.35 | 82.28 | 90.33 | 9.161 | integrator OTA DC gain in its loop, extr: 65.992 dB, met on the schematic; integrator loop phase margin with its re: 80.353 deg, met on the schematic |
+| ss_cold_passives_typical | 70.2 | 80.77 | 80.77 | 86.01 | 91.16 | 9.393 | integrator OTA DC gain in its loop, extr: 70.198 dB, met on the schematic; integrator loop phase margin with its re: 80.768 deg, met on the schematic |
+| ff_hot_low_supply | 65.23 | 77.97 | 77.97 | 80.99 | 92.61 | 8.299 | integrator OTA DC gain in its loop, extr: 65.23 dB, met on the schematic; integrator loop phase margin with its re: 77.972 deg, met on the schematic |
+| tt_passives_high | 69.15 | 81.11 | 81.11 | 83.06 | 90.44 | 9.976 | integrator OTA DC gain in its loop, extr: 69.146 dB, met on the schematic; integrator loop phase margin with its re: 81.106 deg, met on the schematic |
+| tt_passives_low | 68.93 | 77.78 | 77.78 | 80.7 | 89.96 | 6.34 | integrator OTA DC gain in its loop, extr: 68.926 dB, met on the schematic; integrator loop phase margin with its re: 77.782 deg, met on the schematic |
+| ss_cold_passives_low | 70.64 | 78.93 | 78.93 | 85.02 | 91.19 | 7.13 | integrator OTA DC gain in its loop, extr: 70.645 dB, met on the schematic; integrator loop phase margin with its re: 78.927 deg, met on the schematic |
+| ff_hot_passives_high | 65.99 | 80.37 | 80.37 | 82.28 | 90.31 | 9.276 | integrator OTA DC gain in its loop, extr: 65.992 dB, met on the schematic; integrator loop phase margin with its re: 80.371 deg, met on the schematic |
 
 ## integrator transient (bench `integrator`)
 
 | crossing | an1 | an2 | cds_drift_mv | cds_gain | cds_gain_err_pct | cds_hold_mv | cds_offset_mv | chain_input_step_err_mv | rows |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_passives_typical | 0.6 | 0.5998 | -0.0374 | 0.9995 | -0.0481 | -0.0157 | -0.126 | -1.121 | no row |
-| ff_hot_low_supply | 0.5987 | 0.5994 | -0.003 | 0.9991 | -0.08683 | -0.0807 | -0.1292 | -1.12 | no row |
-| tt_passives_high | 0.5997 | 0.5998 | -0.047 | 0.9995 | -0.04903 | -0.0677 | -0.3167 | -1.04 | no row |
-| tt_passives_low | 0.5997 | 0.5999 | -0.0052 | 0.9995 | -0.04527 | -0.0834 | -0.4088 | -1.258 | no row |
-| ss_cold_passives_low | 0.6 | 0.5999 | -0.0067 | 0.9995 | -0.045 | -0.0149 | -0.1432 | -1.222 | no row |
-| ff_hot_passives_high | 0.5988 | 0.5998 | -0.0158 | 0.9993 | -0.06997 | -0.1313 | -0.5627 | -1.05 | no row |
+| ss_cold_passives_typical | 0.6 | 0.5998 | -0.0385 | 0.9995 | -0.04813 | -0.0141 | -0.126 | -1.066 | no row |
+| ff_hot_low_supply | 0.5987 | 0.5994 | -0.0047 | 0.9991 | -0.08683 | -0.079 | -0.1293 | -1.064 | no row |
+| tt_passives_high | 0.5997 | 0.5998 | -0.0503 | 0.9995 | -0.049 | -0.0643 | -0.3169 | -0.9829 | no row |
+| tt_passives_low | 0.5997 | 0.5999 | -0.0056 | 0.9995 | -0.04527 | -0.0829 | -0.409 | -1.178 | no row |
+| ss_cold_passives_low | 0.6 | 0.5999 | -0.0071 | 0.9995 | -0.045 | -0.0144 | -0.1433 | -1.16 | no row |
+| ff_hot_passives_high | 0.5988 | 0.5998 | -0.0197 | 0.9993 | -0.06993 | -0.1275 | -0.563 | -0.9867 | no row |
 
 ## comparator (bench `comparator`)
 
