@@ -63,3 +63,19 @@ def test_insert_replaces_only_the_marked_part(tmp_path):
     text = document.read_text()
     assert text.startswith("before\n") and text.endswith("after\n")
     assert "new table" in text and "old" not in text
+
+
+def test_limits_take_the_included_rows_first(tmp_path):
+    locked = tmp_path / "locked.toml"
+    locked.write_text('[[spec]]\nname = "ota_gain"\nfigure = "ota.gain_db"\nmin = 60\n')
+    own = tmp_path / "own.toml"
+    own.write_text(f'include = "{locked}"\n\n[[spec]]\nname = "test_residue_margin"\nfigure = "test_mode.residue_margin_mv"\nmin = 50\n')
+    names = [spec["name"] for spec in results_table.load_limits(own)["spec"]]
+    assert names == ["ota_gain", "test_residue_margin"]
+
+
+def test_limits_missing_an_included_file_fail(tmp_path):
+    own = tmp_path / "own.toml"
+    own.write_text(f'include = "{tmp_path / "absent.toml"}"\n')
+    with pytest.raises(results_table.TableError, match="missing"):
+        results_table.load_limits(own)

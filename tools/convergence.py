@@ -20,9 +20,13 @@ CASES = [
     ("test_mode", "tt", {"offset_mv": 20}),
     ("test_mode", "ss_cold", {"offset_mv": 20}),
     ("test_mode", "ff_hot", {"offset_mv": -20}),
+    ("test_mode", "ff_hot", {"offset_mv": -10}),
     ("offset", "tt", {}),
     ("power", "tt", {}),
 ]
+
+# the test-mode residue in mV of VINT: a tenth of its 50 mV margin from the comparator's threshold
+RESIDUE_MV = 5.0
 
 # allowed difference between the two steps, by figure; counts must not move
 TOLERANCE = {
@@ -33,6 +37,8 @@ TOLERANCE = {
     "signature": 0,
     "signature_offset": 0,
     "shift_counts": 0,
+    "residue_mv": RESIDUE_MV,
+    "residue_offset_mv": RESIDUE_MV,
     "column_mv": 0.25 * LSB_MV,
     "column_uw": None,
 }
@@ -102,7 +108,8 @@ def report(rows, path):
         "Each case is simulated on the column (the integrator core extracted from its layout, every other",
         "block from its schematic) with the committed decks (at most 10 ns per step, with fine points forced",
         "after the release events) and again with a 1 ns maximum step everywhere.",
-        f"Figures in LSB and mV may move by 0.25 LSB ({0.25 * LSB_MV:.3f} mV), counts not at all, power by 1 %.",
+        f"Figures in LSB and mV may move by 0.25 LSB ({0.25 * LSB_MV:.3f} mV), the test-mode residue by {RESIDUE_MV:g} mV of VINT,",
+        "counts not at all, power by 1 %.",
         "",
         "| case | figure | committed | 1 ns | difference | verdict |",
         "|---|---|---|---|---|---|",

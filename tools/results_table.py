@@ -93,6 +93,18 @@ def table(values, limits, run):
     return "\n".join(lines)
 
 
+def load_limits(path):
+    """The rows of a configuration, those of the files it includes first (paths from the project's root)."""
+    if not path.exists():
+        raise TableError(f"{path} is missing")
+    data = tomllib.loads(path.read_text())
+    included = data.get("include", [])
+    specs = []
+    for name in [included] if isinstance(included, str) else included:
+        specs += load_limits(Path(name))["spec"]
+    return {"spec": specs + data.get("spec", [])}
+
+
 def insert(document, text):
     content = document.read_text()
     if content.count(BEGIN) != 1 or content.count(END) != 1:
@@ -106,12 +118,12 @@ def insert(document, text):
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--values", type=Path, required=True, help="spec/values.csv of a signoff run")
-    parser.add_argument("--limits", type=Path, required=True)
+    parser.add_argument("--limits", type=Path, required=True, help="a limits file or a configuration that includes one")
     parser.add_argument("--run", required=True, help="words that name the run")
     parser.add_argument("--document", type=Path, required=True)
     arguments = parser.parse_args(argv)
     try:
-        limits = tomllib.loads(arguments.limits.read_text())
+        limits = load_limits(arguments.limits)
         insert(arguments.document, table(read_values(arguments.values), limits, arguments.run))
     except TableError as error:
         print(f"results_table: {error}", file=sys.stderr)
