@@ -13,7 +13,7 @@ every other block from its schematic. The specification's range is 125 to 131.
 | tt_offset_mv_0.0_sample_4 | 127 |
 | tt_offset_mv_0.0_sample_5 | 127 |
 | tt_offset_mv_0.0_sample_6 | 127 |
-| tt_offset_mv_0.0_sample_7 | 125 |
+| tt_offset_mv_0.0_sample_7 | 127 |
 | tt_offset_mv_0.0_sample_8 | 127 |
 | tt_offset_mv_0.0_sample_9 | 127 |
 | tt_offset_mv_0.0_sample_10 | 127 |
@@ -29,14 +29,14 @@ every other block from its schematic. The specification's range is 125 to 131.
 | tt_offset_mv_0.0_sample_20 | 127 |
 | tt_offset_mv_0.0_sample_21 | 127 |
 | tt_offset_mv_0.0_sample_22 | 127 |
-| tt_offset_mv_0.0_sample_23 | 125 |
+| tt_offset_mv_0.0_sample_23 | 127 |
 | tt_offset_mv_0.0_sample_24 | 127 |
 | tt_offset_mv_0.0_sample_25 | 127 |
 | tt_offset_mv_0.0_sample_26 | 127 |
 | tt_offset_mv_0.0_sample_27 | 127 |
 | tt_offset_mv_0.0_sample_28 | 127 |
-| tt_offset_mv_0.0_sample_29 | 125 |
+| tt_offset_mv_0.0_sample_29 | 127 |
 | tt_offset_mv_0.0_sample_30 | 127 |
 
-Signatures from 125 to 127, mean 126.80, sigma 0.60 counts over 30 samples.
+Signatures from 127 to 127, mean 127.00, sigma 0.00 counts over 30 samples.
 Outside the range: none.
