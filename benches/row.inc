@@ -79,8 +79,11 @@ ccolumn col vss 1.5p
 xcolumn col vclamp vrefp vrefn vcm clk sh az test_mode flip int_rst run d vcds vint vdda vss column
 
 * simulator settings shared by the row decks
-* The committed decks step at most 10 ns; the convergence check runs them at 1 ns.
+* The committed decks step at most 10 ns with a truncation tolerance of 7; the convergence
+* check runs them at 1 ns with a tolerance of 1.
 .param max_step=10n
+.param xspice_trtol=7
+.csparam xspice_trtol={xspice_trtol}
 
 * Fine time points after the circuit's own release events. The pixel's reset switch turns off
 * through a kit buffer, and the CDS stage and the integrator core release their held nodes
@@ -93,9 +96,10 @@ vfine fine 0 pwl(0 0 1 0)
 
 .control
 set num_threads=1
-* The XSPICE bridges make ngspice cut trtol to 1, which triples the time points
-* for no gain in accuracy here; 7 is its own default.
-set xtrtol=7
+* The XSPICE bridges make ngspice cut trtol to 1, which triples the time points. The decks
+* set ngspice's own default of 7 back, which leaves the codes as they are and moves the
+* test-mode residue by a few mV.
+set xtrtol=$&xspice_trtol
 * gmin at 1e-15 S leaves the junction leakage as the models give it.
 option klu gmin=1e-15
 
