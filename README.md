@@ -36,39 +36,41 @@ through the kit's stock OpenROAD flow on sky130_fd_sc_hd (`flow/`).
 
 ## Results
 
-Figures from one CI run, `.ci/run` on a clean clone of revision bbc6ccf.
-A second run on a clean clone of ee6c51f, whose changes since then touch
-only documents, the plot script and the prerequisites of make targets that
-CI does not run, gave every figure the same. There `signoff run
-signoff/goucol.toml` ended SIGNOFF PASS, with nothing open, and `signoff
-run signoff/integrator_core.toml` ended SIGNOFF PASS, simulated in ngspice
-with the kit's models. The integrator core is
-simulated from its extracted layout (capacitance only, Magic) in every bench
-that holds it, which is every analog bench below except the pixel's swing
-bench; every other block is simulated from its schematic. The model's rows
-come from the real-number model with its parameters from block runs of the
-schematic and the extracted core, the logic's from Icarus on the RTL, and
-the flow's from the routed layout of the sequencer. Each figure names the
-bench and the corner of its worst value. The limits are the
-specification's. `doc/datasheet.md` gives every row at each corner.
+Figures from one CI run, `.ci/run` on a clean clone of revision 58279cd,
+with an empty HOME. There `signoff run signoff/goucol.toml` and `signoff run
+signoff/integrator_core.toml` each ended SIGNOFF PASS; the one open item,
+the drawn CDS stage, is the project's own row and gates no check. The clone
+had no `../shared/lock` beside it, so the lock check stood N/A there;
+`signoff lock` in the project passes. Every run is simulated in ngspice with
+the kit's models. The integrator core is simulated from its extracted layout
+(capacitance only, Magic) in every bench that holds it, which is every
+analog bench below except the pixel's swing bench; every other block is
+simulated from its schematic. The model's rows come from the real-number
+model with its parameters from block runs of the schematic and the extracted
+core, the logic's from Icarus on the RTL, and the flow's from the routed
+layout of the sequencer. Each figure names the bench and the corner of its
+worst value. The limits are the specification's, but for the two rows marked
+as the project's own. `doc/datasheet.md` gives every row at each corner.
 
 | row | bench figure | limit | worst | where | core | status |
 |---|---|---|---|---|---|---|
 | conversion, typical, 10 to 90 % of full scale | `conversion.error_lsb` | at most 2 LSB | 0.79 LSB (0.16 to 0.79) | tt, 90 % | extracted | met |
-| conversion, every corner, 10 and 90 % | `conversion.error_lsb` | at most 3 LSB | 1.18 LSB (0.56 to 1.18) | ff_hot, 10 % | extracted | met |
-| conversion at 125 C (stretch) | `conversion.error_lsb` | at most 3 LSB | 1.46 LSB (0.07 to 1.46) | ss, 125 C, 10 % | extracted | met |
+| conversion, every corner, 10 and 90 % | `conversion.error_lsb` | at most 3 LSB | 0.91 LSB (0.06 to 0.91) | ss_cold, 90 % | extracted | met |
+| conversion at 125 C (stretch) | `conversion.error_lsb` | at most 3 LSB | 0.95 LSB (0.07 to 0.95) | tt, 125 C, 10 % | extracted | met |
 | linear swing, 1.62 V slow | `swing.linear_mv` | at least 400 mV | 709 mV | ss_cold, -40 C | not in the bench | met |
 | test-mode signature | `test_mode.signature` | 125 to 131 | 127 at every corner | every corner | extracted | met |
 | test-mode offset rejection, -20 and +20 mV | `test_mode.shift_counts` | at most 1 | 0 at every corner | every corner | extracted | met |
+| test-mode offset rejection, -10 mV (project's row) | `test_mode.shift_counts` | at most 1 | 0 | ff_hot | extracted | met |
+| test-mode residue from the threshold, no offset (project's row) | `test_mode.residue_margin_mv` | at least 50 mV | 68.1 mV (68.1 to 73.3) | ff_hot | extracted | met |
 | OTA B gain in the integrator loop | `ota.gain_db` | at least 60 dB | 62.6 dB | ff_hot | extracted | met |
-| integrator loop phase margin | `ota.phase_margin_deg` | at least 60 deg | 77.0 deg | ff_hot | extracted | met |
+| integrator loop phase margin | `ota.phase_margin_deg` | at least 60 deg | 77.1 deg | ff_hot | extracted | met |
 | CDS loop phase margin | `cds.phase_margin_deg` | at least 60 deg | 63.2 deg | ff_hot | extracted (load) | met |
 | bias start-up after a 10 us ramp | `startup.settle_us` | at most 50 us | 2.0 us | ss_cold | extracted (load) | met |
-| column offset, sigma of 30 samples | `offset.column_mv` | at most 2 mV | 0.13 mV | tt | extracted | met |
-| input-referred noise, an estimate | `noise.input_uv` | at most 700 uV rms | 563 uV rms | ff_hot | extracted | met |
-| column power over a row | `power.column_uw` | at most 280 uW | 139.9 uW | tt | extracted | met |
+| column offset, sigma of 30 samples | `offset.column_mv` | at most 2 mV | 0.14 mV | tt | extracted | met |
+| input-referred noise, an estimate | `noise.input_uv` | at most 700 uV rms | 562 uV rms | ff_hot | extracted | met |
+| column power over a row | `power.column_uw` | at most 280 uW | 140.0 uW | tt | extracted | met |
 | model against transistors, test signature | `model.signature_error_counts` | at most 2 | 0 | tt | model and extracted | met |
-| model INL over every code (stretch) | `model.inl_lsb` | at most 0.5 LSB | 0.082 LSB | tt | model | met |
+| model INL over every code (stretch) | `model.inl_lsb` | at most 0.5 LSB | 0.038 LSB | tt | model | met |
 | sequencer testbench around the model | `logic.failures` | at most 0 | 0 of 371 checks | Icarus | RTL | met |
 | reset test | `logic.unknown_outputs` | at most 0 | 0 | Icarus | RTL | met |
 | routed logic, worst slack, slow, 5 % derate | `flow.worst_slack_slow_ns` | at least 0 ns | 0.836 ns | ss, 100 C, 1.60 V, hold | routed | met |
@@ -76,27 +78,41 @@ specification's. `doc/datasheet.md` gives every row at each corner.
 | routed logic, DRC markers, unrouted and antenna nets | `flow.violations` | at most 0 | 0 | | routed | met |
 
 The drawn core's own configuration judges OTA B on the extracted core alone
-(bench `core`): 62.6 dB of loop gain and 77.0 deg of phase margin at
+(bench `core`): 62.6 dB of loop gain and 77.1 deg of phase margin at
 ff_hot (worst of phase 1, phase 2 and reset, with the comparator as the
 load), 69.7 dB and 82.2 deg at ss_cold.
 
-The test-mode bench prints how far the final residue moves per mV of column
-offset (`residue_shift_per_mv`, mV of VINT per mV): -0.07 and +0.15 at tt,
-+0.00 and +0.36 at ss_cold, +0.34 and +0.36 at ff_hot, for +20 and -20 mV.
-With no offset the residue sits 19.2 mV (tt), 19.6 mV (ss_cold) and 0.7 mV
-(ff_hot) of VINT above VCM when the residue is decided. The start one
-feedback step below zero aims at 100 mV, midway between thresholds. The
-model bench accounts for part of the difference at tt: with the extracted
-core's capacitances and OTA B's finite gain the model decides with 62 mV,
-and the other 43 mV builds up in the transistors only, by about 0.17 mV per
-cycle (see the real-number model below). The integrator block bench puts
-the sampler's gain 1.2 % low on the extracted core at tt
-(`sampler_gain_err_pct`, bench `integrator`); that was not traced further.
-At ff_hot the signature
-keeps 127 with -20 and +20 mV of offset (the residue moves to -6.6 and
-+7.4 mV), because VINT moves while the comparator decides, but the margin
-there is small, and three of 30 mismatch samples at tt give 125 instead of
-127.
+The test-mode bench reads the residue as the comparator clock rises for the
+residue decision (VINT against VCM), and prints how far it moves per mV of
+column offset (`residue_shift_per_mv`, mV of VINT per mV). The start one
+feedback step below zero aims at 100 mV, midway between thresholds, and the
+project's row `test_residue_margin` asks for at least 50 mV with no offset.
+The CI run decides with 73.3 mV at tt, 72.3 mV at ss_cold and 68.1 mV at
+ff_hot, and the pairs with an offset keep the signature at 127 with the
+residue at least 57.3 mV (ff_hot, -20 mV). `make test-corners` runs the
+pairs at every crossing of 1.62 and 1.98 V with -40 and 105 C for tt, ss and
+ff devices (`doc/test_mode_corners.md`): signature 127 everywhere, with the
+residue at least 54.5 mV from the threshold with no offset (tt, 1.62 V,
+-40 C) and at least 51.9 mV with -20 mV (ss, 1.98 V, 105 C).
+
+The residue is the most sensitive figure of the column, since 1 % of gain
+moves it by 128 mV, and the decks' truncation tolerance shows in it. The
+decks run the XSPICE bridges at a trtol of 7. At ngspice's own 1 and a 1 ns
+step, `make convergence` gives 69.7 mV at tt, 65.2 mV at ss_cold and 63.3 mV
+at ff_hot (53.6 mV there with -20 mV), and scratch runs at trtol 1 and the
+committed step, not kept, gave 62.8 mV (tt, 1.62 V, -40 C), 59.0 mV (ff,
+1.62 V, -40 C), 65.6 mV (ss, 1.62 V, -40 C) and 70.1 mV (ss, 1.98 V, 105 C)
+at the weakest crossings. The trtol 7 figures thus lie up to 12 mV below and
+up to 7 mV above those at trtol 1, and none of these falls under 50 mV. Of
+what is missing to 100 mV, about 10 mV is VINT's drop between the end of
+phase 2 and the comparator clock (80.3 against 69.7 mV at tt and trtol 1, in
+a scratch run): the amplifier-side switch opens first, and the comparator
+decides while OTA B has no feedback. The model puts 78.0 mV on the column's
+capacitances and OTA gains at tt. The integrator block bench puts the
+sampler's gain 1.8 % low and the DAC's 1.7 % low on the extracted core at tt
+(`sampler_gain_err_pct` and `dac_gain_err_pct`, bench `integrator`), which
+is mostly Cs/Cint and Cr/Cint with the extracted wiring on Cint; their
+ratio, which sets the code and the signature, is 0.9998.
 
 The noise figure is an estimate from `.noise` of each sampling
 configuration plus the kT/C of each sampling event, every capacitance taken
@@ -115,8 +131,9 @@ buffers standing for the sequencer's output cells draw 0.26 uW more. The
 sequencer's own logic is estimated at 24.1 uW by OpenSTA on its routed
 layout at the typical library and 5 MHz (D toggling on half the clocks,
 TEST low), so the column with its logic comes to about 164 uW at tt.
-`signoff/pending`, which CI prints, lists every open item with its reason,
-and none stands open.
+`signoff/pending`, which CI prints, lists every open item with its reason.
+One stands open: the CDS stage is not drawn yet, so its own row, the loop
+phase margin on its extracted layout, is not run.
 
 ## Real-number model
 
@@ -141,14 +158,14 @@ compares the two signatures.
 At tt in the CI run the model gives 127 and the transistors
 127 (`signature_error_counts` 0). The model's INL over
 every code, each of the 255 code edges found by bisection to 0.01 LSB, is
-0.082 LSB against the end-point line (`inl_lsb`), and its DNL
-0.055 LSB. `make model-linearity` writes the whole transfer with DNL
-and INL per code to `doc/model_linearity.md`. The model leaves out one
-effect that the transistors show: at tt they decide the test-mode residue
-with VINT 19 mV above VCM, the model with 62 mV, and about 0.17 mV per cycle
-of the difference is charge added inside the integrator core, most likely
-switch charge on its summing node (`doc/failures.md`). The model thus
-overstates the signature's margin to the next count.
+0.038 LSB against the end-point line (`inl_lsb`), and its DNL
+0.025 LSB. `make model-linearity` writes the whole transfer with DNL
+and INL per code to `doc/model_linearity.md`. At tt the model decides the
+test-mode residue with 78.0 mV and the transistors with 73.3 mV. The model
+carries no coupling from OTA B's inverting input to the floating Cint plate
+or to the phase lines, which the drawn core keeps small (see the drawn core
+below), and it takes the decision at the end of phase 2, where the
+transistors take it after the amplifier-side switch has opened.
 
 ## Logic
 
@@ -187,7 +204,7 @@ unrouted nets, not by LVS.
 On a fresh machine with the tools below, one command converts a row at the
 typical corner (half scale) beside a pair of test-mode rows (no offset, then
 20 mV of column offset), and ends by printing CODE and SIGNATURE on lines of
-their own (18 to 26 minutes, see the run times below):
+their own (6.4 minutes on revision 58279cd, see the run times below):
 
     make row
 
@@ -216,8 +233,9 @@ OPEN.
 | `make row` | one conversion and a pair of test-mode rows at tt, CODE and SIGNATURE printed last |
 | `make test` | unit tests, the core's GDS, then `signoff run` of `signoff/integrator_core.toml` and `signoff/goucol.toml` |
 | `make layout`, `make layout-png` | the core's GDS in `build/layout/`, and its picture `doc/integrator_core.png` |
-| `make convergence` | every whole-column deck at its committed step and at 1 ns, written to `doc/convergence.md` |
+| `make convergence` | every whole-column deck at its committed step and at 1 ns, with a third run at 1 ns and trtol 1 beside them, written to `doc/convergence.md` |
 | `make crossings` | each block's shortest bench at six crossings of the ranges, written to `doc/crossings.md` |
+| `make test-corners` | test-mode pairs with -20 and +20 mV at every crossing of supply and temperature, written to `doc/test_mode_corners.md` |
 | `make mismatch` | the test signature over 30 mismatch samples at tt, written to `doc/mismatch.md` |
 | `make model-linearity` | the model's transfer, DNL and INL over every code at tt, written to `doc/model_linearity.md` |
 | `make logic` | the sequencer's testbench around the model and its reset test |
@@ -228,59 +246,87 @@ OPEN.
 ## Runs outside CI
 
 These runs take longer than CI allows and are recorded in `doc/`, each
-file generated by its make target. They ran on this revision's column, with
-the integrator core extracted from its layout.
+file generated by its make target on the revision named, all with the
+integrator core drawn as it is now and extracted from its layout.
 
-- `make convergence` (`doc/convergence.md`): the conversion at tt and 50 %,
-  ss_cold and 10 %, ff_hot and 90 %, a pair of test-mode rows at each corner
-  with 20 mV of offset, the offset and the power bench at tt, each at the
-  committed step and again with a 1 ns maximum step everywhere. 24 of 24
-  figures are the same within 0.25 LSB, 0 counts and 1 % of power; the
-  largest moves are 0.03 LSB of conversion error and 0.21 mV of offset.
-- `make crossings` (`doc/crossings.md`): the eight block benches at six
-  crossings of the ranges (ss, 1.62 V, -40 C; ff, 1.62 V, 105 C; tt with
-  resistors and capacitors high and low; ss with them low; ff at 1.98 V and
-  105 C with them high). None failed or missed a row. The least margins
-  there: CDS loop phase margin 65.1 deg (ff at 1.98 V, 105 C, passives
-  high), integrator loop phase margin 77.8 deg (tt, passives low), OTA B
-  loop gain 65.2 dB (ff, 1.62 V, 105 C), linear swing 708.6 mV (ss, -40 C,
-  passives low).
-- `make mismatch` (`doc/mismatch.md`): the test signature over 30
-  fixed-seed mismatch samples at tt runs from 125 to 127 (mean 126.80, sigma
-  0.60 counts). No sample is outside 125 to 131; three samples sit at 125,
-  the lower end of the range.
-- `make model-linearity` (`doc/model_linearity.md`): the model's transfer at
-  tt over every code, with its parameters from the block runs of revision
-  0a5d7b7 (the CDS network's schematic and the extracted core): INL 0.082
-  LSB against the end-point line (code 37), 0.080 LSB against the best-fit
-  line, DNL 0.055 LSB (code 1), and an LSB of 1.566 mV against the ideal
-  1.5625 mV.
-- `make plots` (`doc/plots/`): the model's transfer and its DNL and INL, the
-  mismatch record's signatures, OTA B's loop gain on the extracted core and
-  the noise terms at every corner, from runs of the `ota` and `noise`
-  benches on revision 0a5d7b7.
+- `make convergence` (`doc/convergence.md`, revision 3c2c716): the
+  conversion at tt and 50 %, ss_cold and 10 %, ff_hot and 90 %, a pair of
+  test-mode rows at each corner with 20 mV of offset and one with -10 mV at
+  ff_hot, the offset and the power bench at tt, each at the committed step
+  and again with a 1 ns maximum step everywhere; a third run at 1 ns with
+  the XSPICE bridges at trtol 1 is shown beside them and judges nothing.
+  28 of 35 figures are the same within 0.25 LSB, 5 mV of residue, 0 counts
+  and 1 % of power. Two cases are not shown converged: the 1 ns run of the
+  tt test-mode pair stopped at 3.70 us (timestep too small, see
+  `doc/failures.md`), and at ss_cold the residue moved from 72.3 to 65.5 mV
+  (and 82.5 to 75.7 mV with the offset), with the signature the same. At
+  trtol 1 the tt conversion at 50 % gives code 124 against 123 (0.14
+  against 0.56 LSB of error), and the residues lie 3.4 to 7.7 mV lower.
+- `make crossings` (`doc/crossings.md`, revision 15a2370): the eight block
+  benches at six crossings of the ranges (ss, 1.62 V, -40 C; ff, 1.62 V,
+  105 C; tt with resistors and capacitors high and low; ss with them low;
+  ff at 1.98 V and 105 C with them high). None failed or missed a row. The
+  least margins there: CDS loop phase margin 65.1 deg (ff at 1.98 V, 105 C,
+  passives high), integrator loop phase margin 77.8 deg (tt, passives low),
+  OTA B loop gain 65.2 dB (ff, 1.62 V, 105 C), linear swing 708.6 mV (ss,
+  -40 C, passives low).
+- `make test-corners` (`doc/test_mode_corners.md`, revision 15a2370): two
+  pairs of test-mode rows, the second row of each with -20 or +20 mV of
+  column offset, at each crossing of 1.62 and 1.98 V with -40 and 105 C for
+  tt, ss and ff devices, passives typical. The signature is 127 in every row, and the residue with
+  no offset lies 54.5 to 81.8 mV from the threshold.
+- `make mismatch` (`doc/mismatch.md`, revision 4d24e22): the test signature
+  is 127 in each of 30 fixed-seed mismatch samples at tt.
+- `make model-linearity` (`doc/model_linearity.md`, revision 4d24e22): the
+  model's transfer at tt over every code, with its parameters from the
+  block runs (the CDS network's schematic and the extracted core): INL
+  0.038 LSB against the end-point line (code 9), 0.038 LSB against the
+  best-fit line, DNL 0.025 LSB (code 1), and an LSB of 1.564 mV against the
+  ideal 1.5625 mV.
+- `make plots` (`doc/plots/`, revision 4d24e22): the model's transfer and
+  its DNL and INL, the mismatch record's signatures, OTA B's loop gain on
+  the extracted core and the noise terms at every corner, from runs of the
+  `ota` and `noise` benches.
 
 ## The drawn integrator core
 
 ![integrator core](doc/integrator_core.png)
 
 `layout/integrator_core.py` draws the core with gdstk in one cell of
-97.34 x 137.95 um (13,429 um2): OTA B's input pair common-centroid with
+95.78 x 136.15 um (13,040 um2): OTA B's input pair common-centroid with
 dummies, the 200 fF MIM units of Cs, Cr and the two Cint halves in one array
 with a ring of dummy units, and the sampler switches symmetric about the
 summing node. `make test` builds the GDS into `build/` before the sign-off;
 the GDS and the extraction are never committed. The core brings out OTA B's
 output (`amp_out`), the array's VINT side (`vint`) and OTA B's inverting
 input (`amp_inn`) as ports, which `spice/modulator.spice` joins, so the loop
-benches can break the loop and bias the input. The extracted netlist has
-435 capacitors, 627 fF of wiring in all. Among them Magic puts 10.8 and
-10.7 fF between the nets on the two plates of Cs and Cr, and 11.8 and
-11.9 fF across the two Cint halves, beside the kit's MIM model of each
-200 fF unit. The ratio of Cs to Cr, which sets the conversion gain, moves
-by less than 0.1 % with it; whether the kit's model already counts part of
-that capacitance was not checked. The kit's MIM model counts the plate
-area only, each side widened by 0.15 um, so that a 9.85 um unit is exactly
-200 fF, and Magic's capacitance between the plate nets comes on top of it.
+benches can break the loop and bias the input.
+
+OTA B's inverting input is drawn apart from the other nets. In phase 1 it
+sits at VCM while the floating Cint plate (`ci_in`) lies one integrator
+state away and VINT returns to VCM, so wiring capacitance to either hands
+Cx/Cint of the state back in every cycle, and each edge of p1 or p2 that
+lands on it leaves a fixed charge in every cycle. The net runs on metal 4
+over a vss shield on metal 3, from the top plates of Cs and Cr up to the
+input pair's gate, and drops only onto its own contacts: the summing strip's
+contact between the p1 and p2 gates, which the two phase lines reach from
+opposite sides under a vss bar on metal 2, so that their charges cancel,
+the strip's other contact, joined below the strip, and the pair's gate.
+Between the Cint top plates and those of Cs and Cr the lanes carry vss on
+metal 4 as well. The extraction leaves 0.18 fF from the inverting input to
+`ci_in`, 0.095 fF to VINT, and 0.043 and 0.044 fF to p1 and p2
+(`doc/failures.md` has the version before, with 1.35, 0.39, 0.042 and
+0.063 fF).
+
+The extracted netlist has 436 capacitors, 641 fF of wiring in all. Among
+them Magic puts 9.14 and 9.13 fF between the nets on the two plates of Cs
+and Cr, and 11.9 fF across each Cint half, beside the kit's MIM model of
+each 200 fF unit. The ratio of Cs to Cr, which sets the conversion gain,
+moves by less than 0.1 % with it; whether the kit's model already counts
+part of that capacitance was not checked. The kit's MIM model counts the
+plate area only, each side widened by 0.15 um, so that a 9.85 um unit is
+exactly 200 fF, and Magic's capacitance between the plate nets comes on
+top of it.
 
 ## Planted faults
 
@@ -317,24 +363,17 @@ make the row decks converge (see `make convergence`) cost about 27 % more
 time points and 7 % more time; the 0.1 ns points after the pixel's reset
 release, added since, are about 190 more per row.
 
-Measured on revision bbc6ccf, on this machine (8 cores): the whole of
-`.ci/run` took 4607 s (77 minutes) from a clean clone with an empty HOME,
-with nothing else running. Of that, the spec check of the column's `signoff
-run` took 3272 s and its fault check 1273 s, most of it the C_T fault's
-three test-mode rows. That is far over the 30 minutes aimed at. In that run
-a conversion row took 600 to 700 s of one core, a one-row test-mode run 630
-to 660 s and a two-row one 1150 to 1330 s; the model bench took 559 s, most
-of it its own transistor test-mode row, the flow 265 s and the logic bench
-1 s. The 15 conversion rows and the six two-row test-mode runs at the
-corners make most of the spec check, since each of 8 cores takes two or
-three rounds of them. On a fresh clone of revision ee6c51f `make row` took
-1583 s (conversion row 898 s, two test-mode rows 1575 s, side by side) and
-printed CODE = 123 and SIGNATURE = 127, while the second `.ci/run` (4916 s,
-exit 0) used every core of the machine; on an idle machine an earlier revision's clone gave
-1085 s. A row now takes about 10 to 11
-minutes of one core, against the 6 minutes of the profile above, which was
-measured on an earlier revision whose column still ran on the core's
-schematic; what makes the difference was not measured.
+Measured on revision 58279cd, on this machine (8 cores): the whole of
+`.ci/run` took 1735 s (29 minutes) of wall time from a clean clone with an
+empty HOME, with nothing else running. Of that, the spec check of the
+column's `signoff run` took 1313 s and its fault check 398 s. In that run a
+conversion row took 166 to 227 s of one core, a one-row test-mode run 191 to
+221 s and a two-row one 411 to 459 s, from the times of each run's deck and
+log. The 15 conversion rows and the ten test-mode runs at the corners make
+most of the spec check. Earlier revisions of this README gave 600 to 700 s
+for a conversion row and 77 minutes for `.ci/run`; what makes the difference
+was not measured. On a fresh clone of revision 58279cd with an empty HOME,
+`make row` took 385 s and printed CODE = 123 and SIGNATURE = 127.
 
 ## Layout of the repository
 
@@ -350,4 +389,4 @@ schematic; what makes the difference was not measured.
 | `doc/` | datasheet, design review, design failures, recorded runs outside CI, the core's picture |
 | `model/` | the real-number model of the column and its own testbench |
 | `flow/` | the sequencer's OpenROAD flow: configuration, constraints, and the script that times and counts the routed design |
-| `tools/` | gm/ID sweep, light calibration, the convergence, crossings and mismatch runs, the datasheet's plots and results table |
+| `tools/` | gm/ID sweep, light calibration, the convergence, crossings, test-mode corner and mismatch runs, the datasheet's plots and results table |

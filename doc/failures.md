@@ -69,7 +69,7 @@ those of the CI run in the README.
 
 ## Real-number model
 
-- **Test-mode residue 19 mV from the threshold, against 100 mV aimed at.** At tt the transistor row decides its residue with VINT 19.2 mV above VCM, and the model with 62.4 mV (bench `model`, column on the extracted core). The model's own shortfall of about 38 mV comes from the extraction, which adds about 11 fF to Cs and Cr but 13.4 and 11.9 fF to the two Cint halves, and from OTA B's finite gain. The other 43 mV builds up by about 0.17 mV per cycle in the transistors only: VCDS at the sampling instants agrees with the model within 0.05 mV in both FLIP states, so the charge is added inside the integrator core, most likely switch charge left on the summing node (the core's own comment puts it near 0.1 mV per cycle at tt; the integrator block bench gives -1.12 mV per cycle in normal sampling and +0.07 mV flipped). It is not fixed. Wiring of equal capacitance on Cs, Cr and the Cint halves and a per-cycle charge term in the model would close it; until then the model overstates the signature's margin, and three of 30 mismatch samples at tt give 125.
+- **Test-mode residue 19 mV from the threshold, against 100 mV aimed at.** At tt the transistor row decided its residue with VINT 19.2 mV above VCM (read 2 ns before the rising clock edge), and the model with 62.4 mV (bench `model`, column on the extracted core). VCDS at the sampling instants agreed with the model within 0.05 mV in both FLIP states, so the other 43 mV built up inside the integrator core, by about 0.17 mV per cycle. It was first taken for switch charge on the summing node; it was wiring capacitance from OTA B's inverting input to the floating Cint plate, VINT and the phase lines, and the core's layout is mended (see the layout section). The model now decides with 78.0 mV and the transistors with 73.3 mV at tt, read as the comparator clock rises.
 - **Probe of an inner node of the extracted core.** The first model bench ran a copy of the OTA bench that probes `xcore_p2.xamplifier.tail`, and ngspice stopped, because the extracted core is flat and names that node `xamplifier_tail`. The bench renames such probes in its copies.
 - **Test rows converting the pixel's signal.** The first model took the column's reset-minus-signal in test rows too, although TX stays off there, so a test row with a bright pixel gave a signature of 129 instead of 127 (logic bench). The model now drops the column only once TX has fired after auto-zero.
 
@@ -78,6 +78,7 @@ those of the CI run in the README.
 - **Capacitances read from an AC run with every reference driven.** The first noise deck read FD's capacitance and the follower's gain from an AC run in which VCLAMP and VCM also carried their AC values, so the CDS stage pushed the column back through C1. The follower gain read 0.82 at tt against 0.91 with the references quiet, which put the photodiode term 10 % low. The noise deck now silences the references for that run.
 - **Whole-column runs not converged in time step.** With a 10 ns step and trtol 7, ngspice stepped over the integrator's RC-delayed reset release, and the charge left on the offset-storage capacitor then depended on where the time points fell (0.04 against 0.43 mV between two rows at ss_cold, 2 counts of test-mode shift). The row decks now force 1 ns points for 150 ns after AZ falls and 300 ns after INT_RST falls, and `make convergence` compares each row deck with a 1 ns run.
 - **Reset level of FD not converged at ff_hot.** The pixel's PMOS reset switch leaves FD about 200 mV above VDD when RST_N rises, and at ff_hot, where the follower is in triode at that level, the charge it leaves moved the column's reset-minus-signal by 2.4 mV between the 10 ns deck and its 1 ns check (0.54 against 1.08 LSB at 90 % of full scale, `make convergence`). The jump takes under 0.5 ns. The row decks now force 0.1 ns points for 10 ns after RST_N rises before AZ, then 1 ns points up to 100 ns; on that row the committed deck and its 1 ns check then gave 1.060 and 1.042 LSB, with the same code.
+- **1 ns reference stopped on the redrawn core, and the residue moved with the truncation tolerance.** On the redrawn core the 1 ns run of the tt test-mode pair stopped at 3.7027 us (timestep too small, at the pixel's reset release) at every maximum step from 0.5 to 2 ns, although the committed deck ran, and the run had passed on the core before. A 0.2 ns first fine window, gmin at 1e-14 or trtol 5 each let it through, so it is a numerical failure of that one point. The residue of one tt test row then came out at 73.3 mV with the decks' trtol of 7, 54.0 mV with 5, 68.1 mV with 3 and 69.6 mV with 1, and 69.7 mV with 1 at a 1 ns step: the integrator's state before the decision moved by up to 16 mV with the tolerance, and only trtol 1 was settled in the step. The decks keep trtol 7, which they now take from the parameter `xspice_trtol`. `make convergence` judges the step with a 1 ns run at that tolerance and shows a third run at 1 ns and trtol 1 beside it; on revision 3c2c716 the tt pair's 1 ns run still stops, and the ss_cold residue moved by 6.8 mV against 5 mV allowed, so neither is shown converged. It is not mended; every residue in that record, at either tolerance and with or without offset, lies at least 53.5 mV from the threshold.
 - **Convergence check stopped on the offset bench.** `make convergence` ran the offset bench through `signoff sim`, which also ran its 30 mismatch samples, and the tool then found 30 runs where it expected one and stopped. It now asks for the nominal run only (`--samples 0`), as `make crossings` does.
 
 - **`make row` stopping on a fresh clone.** Once every whole-column run took the integrator core from its layout, `make row` (and the convergence, crossings and mismatch targets) still built only the RTL first, so on a clone with no `build/` every run stopped in seconds with "there is no file build/layout/integrator_core.gds". Earlier timings of `make row` had been taken on clones that CI had already built. These targets now draw the core first.
