@@ -79,8 +79,8 @@ ccolumn col vss 1.5p
 xcolumn col vclamp vrefp vrefn vcm clk sh az test_mode flip int_rst run d vcds vint vdda vss column
 
 * simulator settings shared by the row decks
-* The committed decks step at most 10 ns with a truncation tolerance of 7; the convergence
-* check runs them at 1 ns with a tolerance of 1.
+* The committed decks step at most 10 ns (the test-mode deck sets 5 ns after this file) with a
+* truncation tolerance of 7; the convergence check (tools/convergence.py) sets both for its runs.
 .param max_step=10n
 .param xspice_trtol=7
 .csparam xspice_trtol={xspice_trtol}

@@ -2,6 +2,10 @@ test-mode signature with no column offset, then a second row with offset_mv thro
 .param offset_mv=0
 .param iph=0.3n
 .include row.inc
+* The residue adds up 257 cycles of charge: at ss_cold a 10 ns step put it 6.8 mV above a 1 ns
+* run, a 5 ns step 2.9 mV below it, so test rows step at most 5 ns. This follows row.inc, since
+* ngspice keeps the last definition.
+.param max_step=5n
 .include ../spice/column.spice
 
 * The offset is set during the second row's exposure, before its auto-zero.

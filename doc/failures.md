@@ -60,6 +60,7 @@ those of the CI run in the README.
 - **Magic LU.2 and LU.3.** With one tap every fourth device, parts of the tail, mnbt and mpbt lay more than 15 um from a tap. Taps are now placed by distance, and wide devices are drawn in strips of at most about 11 um.
 - **Extracted loop half as fast in the first floorplan.** With the array on top and the input pair three rows away, the extracted phase 1 crossover was 41 MHz against 88.6 MHz on the schematic and the phase 2 time constant 11.7 ns against 7.95 ns at tt. A 0.19 fF coupling between neighbouring amp_out and amp_inn lines acted through the OTA's gain around the loop probe, so the loop gain read 56.5 dB at 100 Hz instead of 68.4 dB. The switch row now lies next to the array with the pair row right above it.
 - **Test-mode residue 10 to 12 mV from the comparator's threshold.** With the residue read as the comparator clock rises, the whole column decided it 9.8 mV above VCM at tt, 11.1 mV at ss_cold and 11.9 mV below at ff_hot (bench `test_mode`, core extracted), against at least 50 mV and 100 mV aimed at, and a column offset moved it by 0.3 mV per mV at ff_hot. A scratch deck of the modulator alone in test mode, with an ideal square wave on VCDS and not kept in the project, gave about 100 mV 2 ns before the clock on the core's schematic at tt and ff_hot and 23 and 16 mV on its extraction. Deleting the extracted capacitors from OTA B's inverting input to ci_in (1.35 fF), VINT (0.39 fF), p1 (0.042 fF) and p2 (0.063 fF) gave 100 mV back. In phase 1 ci_in floats one integrator state below the inverting input while VINT returns to VCM, so the first two hand back Cx/Cint of the state in every cycle, and each edge of a phase line leaves a fixed charge in every cycle: at ff_hot the p1 coupling alone was worth +53 mV of residue and the p2 coupling -76 mV, and equal couplings cancelled. The places were the inverting input's channel track next to ci_in's, its metal 1 legs in the summing strip beside those of ci_in and VINT, the Cint top plates beside Cs and Cr, and the p2 track passing over the strip's contact between p1 and p2. The inverting input now leaves the channels: it runs on metal 4 over a vss shield on metal 3 and drops only onto that contact, onto the strip's other contact (joined on metal 2 past the strip's body tap) and onto the pair's gate, p1 and p2 reach the strip from opposite sides under a vss bar on metal 2, and vss metal 4 stands between the Cint and the Cs and Cr top plates. The first version dropped onto both strip contacts from above and had no metal 4 between the plates: 0.56 fF to ci_in and 0.038 and 0.058 fF to p1 and p2, for 48, 42 and 40 mV at tt, ff_hot and ss_cold in the scratch deck. Joining the two strip contacts on metal 2 under the strip took p2 to 0.065 fF against 0.033 fF for p1. Reaching the far contact by a metal 1 leg beside ci_in's left 0.24 fF to ci_in: 68.4, 67.0 and 63.5 mV in the whole column at tt, ss_cold and ff_hot, and 51.0 mV at tt, 1.62 V and -40 C. The drawn core now keeps 0.18 fF to ci_in, 0.095 fF to VINT and 0.043 and 0.044 fF to p1 and p2, and the whole column decides with 73.3, 72.3 and 68.1 mV at tt, ss_cold and ff_hot (`make convergence`, committed decks) and with at least 54.5 mV at the twelve crossings of supply and temperature (`make test-corners`).
+- **Planted Cint fault no longer applied after the redraw.** Its patch carries the array's lane table as context, and the redraw made the middle lane a vss lane, so the patch failed and the core's fault check stopped in CI. The patch is taken again from the new table; LVS fails with it and passes without it (`signoff run signoff/integrator_core.toml --only lvs,faults`).
 
 ## Sequencer
 
@@ -78,7 +79,7 @@ those of the CI run in the README.
 - **Capacitances read from an AC run with every reference driven.** The first noise deck read FD's capacitance and the follower's gain from an AC run in which VCLAMP and VCM also carried their AC values, so the CDS stage pushed the column back through C1. The follower gain read 0.82 at tt against 0.91 with the references quiet, which put the photodiode term 10 % low. The noise deck now silences the references for that run.
 - **Whole-column runs not converged in time step.** With a 10 ns step and trtol 7, ngspice stepped over the integrator's RC-delayed reset release, and the charge left on the offset-storage capacitor then depended on where the time points fell (0.04 against 0.43 mV between two rows at ss_cold, 2 counts of test-mode shift). The row decks now force 1 ns points for 150 ns after AZ falls and 300 ns after INT_RST falls, and `make convergence` compares each row deck with a 1 ns run.
 - **Reset level of FD not converged at ff_hot.** The pixel's PMOS reset switch leaves FD about 200 mV above VDD when RST_N rises, and at ff_hot, where the follower is in triode at that level, the charge it leaves moved the column's reset-minus-signal by 2.4 mV between the 10 ns deck and its 1 ns check (0.54 against 1.08 LSB at 90 % of full scale, `make convergence`). The jump takes under 0.5 ns. The row decks now force 0.1 ns points for 10 ns after RST_N rises before AZ, then 1 ns points up to 100 ns; on that row the committed deck and its 1 ns check then gave 1.060 and 1.042 LSB, with the same code.
-- **1 ns reference stopped on the redrawn core, and the residue moved with the truncation tolerance.** On the redrawn core the 1 ns run of the tt test-mode pair stopped at 3.7027 us (timestep too small, at the pixel's reset release) at every maximum step from 0.5 to 2 ns, although the committed deck ran, and the run had passed on the core before. A 0.2 ns first fine window, gmin at 1e-14 or trtol 5 each let it through, so it is a numerical failure of that one point. The residue of one tt test row then came out at 73.3 mV with the decks' trtol of 7, 54.0 mV with 5, 68.1 mV with 3 and 69.6 mV with 1, and 69.7 mV with 1 at a 1 ns step: the integrator's state before the decision moved by up to 16 mV with the tolerance, and only trtol 1 was settled in the step. The decks keep trtol 7, which they now take from the parameter `xspice_trtol`. `make convergence` judges the step with a 1 ns run at that tolerance and shows a third run at 1 ns and trtol 1 beside it; on revision 3c2c716 the tt pair's 1 ns run still stops, and the ss_cold residue moved by 6.8 mV against 5 mV allowed, so neither is shown converged. It is not mended; every residue in that record, at either tolerance and with or without offset, lies at least 53.5 mV from the threshold.
+- **1 ns reference stopped on the redrawn core, and the residue moved with the truncation tolerance and the step.** On the redrawn core the 1 ns run of the tt test-mode pair stopped at 3.7027 us (timestep too small, at the pixel's reset release) at every maximum step from 0.5 to 2 ns, although the committed deck ran, and the run had passed on the core before. A 0.2 ns first fine window, gmin at 1e-14 or trtol 5 each let it through, so it is a numerical failure of that one point. The residue of one tt test row then came out at 73.3 mV with the decks' trtol of 7, 54.0 mV with 5, 68.1 mV with 3 and 69.6 mV with 1, and 69.7 mV with 1 at a 1 ns step: the integrator's state before the decision moved by up to 16 mV with the tolerance, and only trtol 1 was settled in the step. The decks keep trtol 7, which they now take from the parameter `xspice_trtol`. `make convergence` judges the step with a 1 ns run at that tolerance. That run of the tt pair still stops; where it stops, the run at 1 ns and trtol 1, finer in both, judges in its place. At ss_cold the residue of the 10 ns deck lay 6.8 mV above the 1 ns run (72.3 against 65.5 mV), against 5 mV allowed, while 5 ns and 2.5 ns steps gave 62.6 and 63.2 mV: the residue adds up the charge of 257 cycles, and a coarse step leaves a little in each. The test-mode deck now steps at most 5 ns, and all 35 figures of the record are the same within their tolerance.
 - **Convergence check stopped on the offset bench.** `make convergence` ran the offset bench through `signoff sim`, which also ran its 30 mismatch samples, and the tool then found 30 runs where it expected one and stopped. It now asks for the nominal run only (`--samples 0`), as `make crossings` does.
 
 - **`make row` stopping on a fresh clone.** Once every whole-column run took the integrator core from its layout, `make row` (and the convergence, crossings and mismatch targets) still built only the RTL first, so on a clone with no `build/` every run stopped in seconds with "there is no file build/layout/integrator_core.gds". Earlier timings of `make row` had been taken on clones that CI had already built. These targets now draw the core first.
