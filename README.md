@@ -36,21 +36,21 @@ through the kit's stock OpenROAD flow on sky130_fd_sc_hd (`flow/`).
 
 ## Results
 
-Figures from one CI run, `.ci/run` on a clean clone of revision 58279cd,
+Figures from one CI run, `.ci/run` on a clean clone of revision d8854ae,
 with an empty HOME. There `signoff run signoff/goucol.toml` and `signoff run
 signoff/integrator_core.toml` each ended SIGNOFF PASS; the one open item,
-the drawn CDS stage, is the project's own row and gates no check. The clone
-had no `../shared/lock` beside it, so the lock check stood N/A there;
-`signoff lock` in the project passes. Every run is simulated in ngspice with
-the kit's models. The integrator core is simulated from its extracted layout
-(capacitance only, Magic) in every bench that holds it, which is every
-analog bench below except the pixel's swing bench; every other block is
-simulated from its schematic. The model's rows come from the real-number
-model with its parameters from block runs of the schematic and the extracted
-core, the logic's from Icarus on the RTL, and the flow's from the routed
-layout of the sequencer. Each figure names the bench and the corner of its
-worst value. The limits are the specification's, but for the two rows marked
-as the project's own. `doc/datasheet.md` gives every row at each corner.
+the drawn CDS stage, is the project's own row and gates no check. The lock
+check compared the project's copies with the locked files and passed. Every
+run is simulated in ngspice with the kit's models. The integrator core is
+simulated from its extracted layout (capacitance only, Magic) in every bench
+that holds it, which is every analog bench below except the pixel's swing
+bench; every other block is simulated from its schematic. The model's rows
+come from the real-number model with its parameters from block runs of the
+schematic and the extracted core, the logic's from Icarus on the RTL, and
+the flow's from the routed layout of the sequencer. Each figure names the
+bench and the corner of its worst value. The limits are the specification's,
+but for the two rows marked as the project's own. `doc/datasheet.md` gives
+every row at each corner.
 
 | row | bench figure | limit | worst | where | core | status |
 |---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ as the project's own. `doc/datasheet.md` gives every row at each corner.
 | test-mode signature | `test_mode.signature` | 125 to 131 | 127 at every corner | every corner | extracted | met |
 | test-mode offset rejection, -20 and +20 mV | `test_mode.shift_counts` | at most 1 | 0 at every corner | every corner | extracted | met |
 | test-mode offset rejection, -10 mV (project's row) | `test_mode.shift_counts` | at most 1 | 0 | ff_hot | extracted | met |
-| test-mode residue from the threshold, no offset (project's row) | `test_mode.residue_margin_mv` | at least 50 mV | 68.1 mV (68.1 to 73.3) | ff_hot | extracted | met |
+| test-mode residue from the threshold, no offset (project's row) | `test_mode.residue_margin_mv` | at least 50 mV | 62.6 mV (62.6 to 72.2) | ss_cold | extracted | met |
 | OTA B gain in the integrator loop | `ota.gain_db` | at least 60 dB | 62.6 dB | ff_hot | extracted | met |
 | integrator loop phase margin | `ota.phase_margin_deg` | at least 60 deg | 77.1 deg | ff_hot | extracted | met |
 | CDS loop phase margin | `cds.phase_margin_deg` | at least 60 deg | 63.2 deg | ff_hot | extracted (load) | met |
@@ -87,32 +87,32 @@ residue decision (VINT against VCM), and prints how far it moves per mV of
 column offset (`residue_shift_per_mv`, mV of VINT per mV). The start one
 feedback step below zero aims at 100 mV, midway between thresholds, and the
 project's row `test_residue_margin` asks for at least 50 mV with no offset.
-The CI run decides with 73.3 mV at tt, 72.3 mV at ss_cold and 68.1 mV at
+The CI run decides with 72.2 mV at tt, 62.6 mV at ss_cold and 68.5 mV at
 ff_hot, and the pairs with an offset keep the signature at 127 with the
-residue at least 57.3 mV (ff_hot, -20 mV). `make test-corners` runs the
-pairs at every crossing of 1.62 and 1.98 V with -40 and 105 C for tt, ss and
-ff devices (`doc/test_mode_corners.md`): signature 127 everywhere, with the
-residue at least 54.5 mV from the threshold with no offset (tt, 1.62 V,
--40 C) and at least 51.9 mV with -20 mV (ss, 1.98 V, 105 C).
+residue at least 57.9 mV (ss_cold and ff_hot, -20 mV). `make test-corners`
+runs the pairs at every crossing of 1.62 and 1.98 V with -40 and 105 C for
+tt, ss and ff devices (`doc/test_mode_corners.md`): signature 127
+everywhere, with the residue at least 58.9 mV from the threshold with no
+offset (ff, 1.62 V, -40 C) and at least 51.9 mV with -20 mV (ss, 1.98 V, 105
+C).
 
 The residue is the most sensitive figure of the column, since 1 % of gain
-moves it by 128 mV, and the decks' truncation tolerance shows in it. The
-decks run the XSPICE bridges at a trtol of 7. At ngspice's own 1 and a 1 ns
-step, `make convergence` gives 69.7 mV at tt, 65.2 mV at ss_cold and 63.3 mV
-at ff_hot (53.6 mV there with -20 mV), and scratch runs at trtol 1 and the
-committed step, not kept, gave 62.8 mV (tt, 1.62 V, -40 C), 59.0 mV (ff,
-1.62 V, -40 C), 65.6 mV (ss, 1.62 V, -40 C) and 70.1 mV (ss, 1.98 V, 105 C)
-at the weakest crossings. The trtol 7 figures thus lie up to 12 mV below and
-up to 7 mV above those at trtol 1, and none of these falls under 50 mV. Of
-what is missing to 100 mV, about 10 mV is VINT's drop between the end of
-phase 2 and the comparator clock (80.3 against 69.7 mV at tt and trtol 1, in
-a scratch run): the amplifier-side switch opens first, and the comparator
-decides while OTA B has no feedback. The model puts 78.0 mV on the column's
-capacitances and OTA gains at tt. The integrator block bench puts the
-sampler's gain 1.8 % low and the DAC's 1.7 % low on the extracted core at tt
-(`sampler_gain_err_pct` and `dac_gain_err_pct`, bench `integrator`), which
-is mostly Cs/Cint and Cr/Cint with the extracted wiring on Cint; their
-ratio, which sets the code and the signature, is 0.9998.
+moves it by 128 mV, and the step and the truncation tolerance show in it.
+The test-mode deck steps at most 5 ns, since at 10 ns the ss_cold residue
+lay 6.8 mV above a 1 ns run. The decks run the XSPICE bridges at a trtol of
+7; at ngspice's own 1 and a 1 ns step `make convergence` gives 69.7 mV at
+tt, 65.2 mV at ss_cold and 63.3 mV at ff_hot (53.6 mV there with -20 mV),
+between 5.2 mV below and 3.2 mV above the committed decks. The crossings
+were not run at trtol 1 on this deck. Of what is missing to 100 mV, about 10
+mV is VINT's drop between the end of phase 2 and the comparator clock (80.3
+against 69.7 mV at tt and trtol 1, in a scratch run): the amplifier-side
+switch opens first, and the comparator decides while OTA B has no feedback.
+The model puts 78.0 mV on the column's capacitances and OTA gains at tt. The
+integrator block bench puts the sampler's gain 1.8 % low and the DAC's 1.7 %
+low on the extracted core at tt (`sampler_gain_err_pct` and
+`dac_gain_err_pct`, bench `integrator`), which is mostly Cs/Cint and Cr/Cint
+with the extracted wiring on Cint; their ratio, which sets the code and the
+signature, is 0.9998.
 
 The noise figure is an estimate from `.noise` of each sampling
 configuration plus the kT/C of each sampling event, every capacitance taken
@@ -158,14 +158,14 @@ compares the two signatures.
 At tt in the CI run the model gives 127 and the transistors
 127 (`signature_error_counts` 0). The model's INL over
 every code, each of the 255 code edges found by bisection to 0.01 LSB, is
-0.038 LSB against the end-point line (`inl_lsb`), and its DNL
-0.025 LSB. `make model-linearity` writes the whole transfer with DNL
-and INL per code to `doc/model_linearity.md`. At tt the model decides the
-test-mode residue with 78.0 mV and the transistors with 73.3 mV. The model
-carries no coupling from OTA B's inverting input to the floating Cint plate
-or to the phase lines, which the drawn core keeps small (see the drawn core
-below), and it takes the decision at the end of phase 2, where the
-transistors take it after the amplifier-side switch has opened.
+0.038 LSB against the end-point line (`inl_lsb`), and its DNL 0.025 LSB.
+`make model-linearity` writes the whole transfer with DNL and INL per code
+to `doc/model_linearity.md`. At tt the model decides the test-mode residue
+with 78.0 mV and the transistors with 72.2 mV. The model carries no coupling
+from OTA B's inverting input to the floating Cint plate or to the phase
+lines, which the drawn core keeps small (see the drawn core below), and it
+takes the decision at the end of phase 2, where the transistors take it
+after the amplifier-side switch has opened.
 
 ## Logic
 
@@ -204,7 +204,7 @@ unrouted nets, not by LVS.
 On a fresh machine with the tools below, one command converts a row at the
 typical corner (half scale) beside a pair of test-mode rows (no offset, then
 20 mV of column offset), and ends by printing CODE and SIGNATURE on lines of
-their own (6.4 minutes on revision 58279cd, see the run times below):
+their own (7 minutes on revision d8854ae, see the run times below):
 
     make row
 
@@ -233,7 +233,7 @@ OPEN.
 | `make row` | one conversion and a pair of test-mode rows at tt, CODE and SIGNATURE printed last |
 | `make test` | unit tests, the core's GDS, then `signoff run` of `signoff/integrator_core.toml` and `signoff/goucol.toml` |
 | `make layout`, `make layout-png` | the core's GDS in `build/layout/`, and its picture `doc/integrator_core.png` |
-| `make convergence` | every whole-column deck at its committed step and at 1 ns, with a third run at 1 ns and trtol 1 beside them, written to `doc/convergence.md` |
+| `make convergence` | every whole-column deck at its committed step, at 1 ns, and at 1 ns with trtol 1, written to `doc/convergence.md` |
 | `make crossings` | each block's shortest bench at six crossings of the ranges, written to `doc/crossings.md` |
 | `make test-corners` | test-mode pairs with -20 and +20 mV at every crossing of supply and temperature, written to `doc/test_mode_corners.md` |
 | `make mismatch` | the test signature over 30 mismatch samples at tt, written to `doc/mismatch.md` |
@@ -249,19 +249,17 @@ These runs take longer than CI allows and are recorded in `doc/`, each
 file generated by its make target on the revision named, all with the
 integrator core drawn as it is now and extracted from its layout.
 
-- `make convergence` (`doc/convergence.md`, revision 3c2c716): the
+- `make convergence` (`doc/convergence.md`, revision d8854ae): the
   conversion at tt and 50 %, ss_cold and 10 %, ff_hot and 90 %, a pair of
   test-mode rows at each corner with 20 mV of offset and one with -10 mV at
   ff_hot, the offset and the power bench at tt, each at the committed step
-  and again with a 1 ns maximum step everywhere; a third run at 1 ns with
-  the XSPICE bridges at trtol 1 is shown beside them and judges nothing.
-  28 of 35 figures are the same within 0.25 LSB, 5 mV of residue, 0 counts
-  and 1 % of power. Two cases are not shown converged: the 1 ns run of the
-  tt test-mode pair stopped at 3.70 us (timestep too small, see
-  `doc/failures.md`), and at ss_cold the residue moved from 72.3 to 65.5 mV
-  (and 82.5 to 75.7 mV with the offset), with the signature the same. At
-  trtol 1 the tt conversion at 50 % gives code 124 against 123 (0.14
-  against 0.56 LSB of error), and the residues lie 3.4 to 7.7 mV lower.
+  and again with a 1 ns maximum step everywhere, and the decks with the
+  sequencer a third time at 1 ns with the XSPICE bridges at trtol 1. 35 of
+  35 figures are the same within 0.25 LSB, 5 mV of residue, 0 counts and 1 %
+  of power. The 1 ns run of the tt test-mode pair stops at 3.70 us (timestep
+  too small, see `doc/failures.md`), so the run at 1 ns and trtol 1 judges
+  that case. At trtol 1 the tt conversion at 50 % gives code 124 against 123
+  (0.14 against 0.56 LSB of error).
 - `make crossings` (`doc/crossings.md`, revision 15a2370): the eight block
   benches at six crossings of the ranges (ss, 1.62 V, -40 C; ff, 1.62 V,
   105 C; tt with resistors and capacitors high and low; ss with them low;
@@ -270,13 +268,17 @@ integrator core drawn as it is now and extracted from its layout.
   passives high), integrator loop phase margin 77.8 deg (tt, passives low),
   OTA B loop gain 65.2 dB (ff, 1.62 V, 105 C), linear swing 708.6 mV (ss,
   -40 C, passives low).
-- `make test-corners` (`doc/test_mode_corners.md`, revision 15a2370): two
+- `make test-corners` (`doc/test_mode_corners.md`, revision d8854ae): two
   pairs of test-mode rows, the second row of each with -20 or +20 mV of
   column offset, at each crossing of 1.62 and 1.98 V with -40 and 105 C for
-  tt, ss and ff devices, passives typical. The signature is 127 in every row, and the residue with
-  no offset lies 54.5 to 81.8 mV from the threshold.
-- `make mismatch` (`doc/mismatch.md`, revision 4d24e22): the test signature
-  is 127 in each of 30 fixed-seed mismatch samples at tt.
+  tt, ss and ff devices, passives typical. The signature is 127 in every
+  row, the residue with no offset lies 58.9 to 81.3 mV from the threshold,
+  and an offset moves it by at most 8.2 mV.
+- `make mismatch` (`doc/mismatch.md`, revision 4d24e22): the test
+  signature is 127 in each of 30 fixed-seed mismatch samples at tt. That
+  revision's test deck stepped at most 10 ns; the nominal tt signature of
+  that deck was the same in the run at 1 ns and trtol 1 of the convergence
+  record of revision 3c2c716. The record was not run again at 5 ns.
 - `make model-linearity` (`doc/model_linearity.md`, revision 4d24e22): the
   model's transfer at tt over every code, with its parameters from the
   block runs (the CDS network's schematic and the extracted core): INL
@@ -363,17 +365,19 @@ make the row decks converge (see `make convergence`) cost about 27 % more
 time points and 7 % more time; the 0.1 ns points after the pixel's reset
 release, added since, are about 190 more per row.
 
-Measured on revision 58279cd, on this machine (8 cores): the whole of
-`.ci/run` took 1735 s (29 minutes) of wall time from a clean clone with an
-empty HOME, with nothing else running. Of that, the spec check of the
-column's `signoff run` took 1313 s and its fault check 398 s. In that run a
-conversion row took 166 to 227 s of one core, a one-row test-mode run 191 to
-221 s and a two-row one 411 to 459 s, from the times of each run's deck and
+Measured on revision d8854ae, on this machine (8 cores): the whole of
+`.ci/run` took 1905 s (32 minutes) of wall time from a clean clone with an
+empty HOME; for its first 10 minutes two test-mode runs of `make
+test-corners` ran beside it. Of that, the spec check of the column's
+`signoff run` took 1413 s and its fault check 465 s. In that run a
+conversion row took 208 to 244 s of one core, a one-row test-mode run 244 to
+273 s and a two-row one 427 to 476 s, from the times of each run's deck and
 log. The 15 conversion rows and the ten test-mode runs at the corners make
 most of the spec check. Earlier revisions of this README gave 600 to 700 s
 for a conversion row and 77 minutes for `.ci/run`; what makes the difference
-was not measured. On a fresh clone of revision 58279cd with an empty HOME,
-`make row` took 385 s and printed CODE = 123 and SIGNATURE = 127.
+was not measured. On a fresh clone of revision d8854ae with an empty HOME
+and nothing else running, `make row` took 423 s and printed CODE = 123 and
+SIGNATURE = 127.
 
 ## Layout of the repository
 

@@ -59,7 +59,7 @@ those of the CI run in the README.
 - **vdd shorted to vss.** The ring's top side was drawn before the top channel's tracks were counted and crossed them, joining vdd, vss, vint, int_rst and several OTA nets (LVS). The ring now encloses the top channel.
 - **Magic LU.2 and LU.3.** With one tap every fourth device, parts of the tail, mnbt and mpbt lay more than 15 um from a tap. Taps are now placed by distance, and wide devices are drawn in strips of at most about 11 um.
 - **Extracted loop half as fast in the first floorplan.** With the array on top and the input pair three rows away, the extracted phase 1 crossover was 41 MHz against 88.6 MHz on the schematic and the phase 2 time constant 11.7 ns against 7.95 ns at tt. A 0.19 fF coupling between neighbouring amp_out and amp_inn lines acted through the OTA's gain around the loop probe, so the loop gain read 56.5 dB at 100 Hz instead of 68.4 dB. The switch row now lies next to the array with the pair row right above it.
-- **Test-mode residue 10 to 12 mV from the comparator's threshold.** With the residue read as the comparator clock rises, the whole column decided it 9.8 mV above VCM at tt, 11.1 mV at ss_cold and 11.9 mV below at ff_hot (bench `test_mode`, core extracted), against at least 50 mV and 100 mV aimed at, and a column offset moved it by 0.3 mV per mV at ff_hot. A scratch deck of the modulator alone in test mode, with an ideal square wave on VCDS and not kept in the project, gave about 100 mV 2 ns before the clock on the core's schematic at tt and ff_hot and 23 and 16 mV on its extraction. Deleting the extracted capacitors from OTA B's inverting input to ci_in (1.35 fF), VINT (0.39 fF), p1 (0.042 fF) and p2 (0.063 fF) gave 100 mV back. In phase 1 ci_in floats one integrator state below the inverting input while VINT returns to VCM, so the first two hand back Cx/Cint of the state in every cycle, and each edge of a phase line leaves a fixed charge in every cycle: at ff_hot the p1 coupling alone was worth +53 mV of residue and the p2 coupling -76 mV, and equal couplings cancelled. The places were the inverting input's channel track next to ci_in's, its metal 1 legs in the summing strip beside those of ci_in and VINT, the Cint top plates beside Cs and Cr, and the p2 track passing over the strip's contact between p1 and p2. The inverting input now leaves the channels: it runs on metal 4 over a vss shield on metal 3 and drops only onto that contact, onto the strip's other contact (joined on metal 2 past the strip's body tap) and onto the pair's gate, p1 and p2 reach the strip from opposite sides under a vss bar on metal 2, and vss metal 4 stands between the Cint and the Cs and Cr top plates. The first version dropped onto both strip contacts from above and had no metal 4 between the plates: 0.56 fF to ci_in and 0.038 and 0.058 fF to p1 and p2, for 48, 42 and 40 mV at tt, ff_hot and ss_cold in the scratch deck. Joining the two strip contacts on metal 2 under the strip took p2 to 0.065 fF against 0.033 fF for p1. Reaching the far contact by a metal 1 leg beside ci_in's left 0.24 fF to ci_in: 68.4, 67.0 and 63.5 mV in the whole column at tt, ss_cold and ff_hot, and 51.0 mV at tt, 1.62 V and -40 C. The drawn core now keeps 0.18 fF to ci_in, 0.095 fF to VINT and 0.043 and 0.044 fF to p1 and p2, and the whole column decides with 73.3, 72.3 and 68.1 mV at tt, ss_cold and ff_hot (`make convergence`, committed decks) and with at least 54.5 mV at the twelve crossings of supply and temperature (`make test-corners`).
+- **Test-mode residue 10 to 12 mV from the comparator's threshold.** With the residue read as the comparator clock rises, the whole column decided it 9.8 mV above VCM at tt, 11.1 mV at ss_cold and 11.9 mV below at ff_hot (bench `test_mode`, core extracted), against at least 50 mV and 100 mV aimed at, and a column offset moved it by 0.3 mV per mV at ff_hot. A scratch deck of the modulator alone in test mode, with an ideal square wave on VCDS and not kept in the project, gave about 100 mV 2 ns before the clock on the core's schematic at tt and ff_hot and 23 and 16 mV on its extraction. Deleting the extracted capacitors from OTA B's inverting input to ci_in (1.35 fF), VINT (0.39 fF), p1 (0.042 fF) and p2 (0.063 fF) gave 100 mV back. In phase 1 ci_in floats one integrator state below the inverting input while VINT returns to VCM, so the first two hand back Cx/Cint of the state in every cycle, and each edge of a phase line leaves a fixed charge in every cycle: at ff_hot the p1 coupling alone was worth +53 mV of residue and the p2 coupling -76 mV, and equal couplings cancelled. The places were the inverting input's channel track next to ci_in's, its metal 1 legs in the summing strip beside those of ci_in and VINT, the Cint top plates beside Cs and Cr, and the p2 track passing over the strip's contact between p1 and p2. The inverting input now leaves the channels: it runs on metal 4 over a vss shield on metal 3 and drops only onto that contact, onto the strip's other contact (joined on metal 2 past the strip's body tap) and onto the pair's gate, p1 and p2 reach the strip from opposite sides under a vss bar on metal 2, and vss metal 4 stands between the Cint and the Cs and Cr top plates. The first version dropped onto both strip contacts from above and had no metal 4 between the plates: 0.56 fF to ci_in and 0.038 and 0.058 fF to p1 and p2, for 48, 42 and 40 mV at tt, ff_hot and ss_cold in the scratch deck. Joining the two strip contacts on metal 2 under the strip took p2 to 0.065 fF against 0.033 fF for p1. Reaching the far contact by a metal 1 leg beside ci_in's left 0.24 fF to ci_in: 68.4, 67.0 and 63.5 mV in the whole column at tt, ss_cold and ff_hot, and 51.0 mV at tt, 1.62 V and -40 C. The drawn core now keeps 0.18 fF to ci_in, 0.095 fF to VINT and 0.043 and 0.044 fF to p1 and p2, and the whole column, on the test deck's 5 ns step, decides with 72.2, 62.6 and 68.5 mV at tt, ss_cold and ff_hot (CI run on revision d8854ae) and with at least 58.9 mV at the twelve crossings of supply and temperature (`make test-corners`).
 - **Planted Cint fault no longer applied after the redraw.** Its patch carries the array's lane table as context, and the redraw made the middle lane a vss lane, so the patch failed and the core's fault check stopped in CI. The patch is taken again from the new table; LVS fails with it and passes without it (`signoff run signoff/integrator_core.toml --only lvs,faults`).
 
 ## Sequencer
@@ -70,7 +70,7 @@ those of the CI run in the README.
 
 ## Real-number model
 
-- **Test-mode residue 19 mV from the threshold, against 100 mV aimed at.** At tt the transistor row decided its residue with VINT 19.2 mV above VCM (read 2 ns before the rising clock edge), and the model with 62.4 mV (bench `model`, column on the extracted core). VCDS at the sampling instants agreed with the model within 0.05 mV in both FLIP states, so the other 43 mV built up inside the integrator core, by about 0.17 mV per cycle. It was first taken for switch charge on the summing node; it was wiring capacitance from OTA B's inverting input to the floating Cint plate, VINT and the phase lines, and the core's layout is mended (see the layout section). The model now decides with 78.0 mV and the transistors with 73.3 mV at tt, read as the comparator clock rises.
+- **Test-mode residue 19 mV from the threshold, against 100 mV aimed at.** At tt the transistor row decided its residue with VINT 19.2 mV above VCM (read 2 ns before the rising clock edge), and the model with 62.4 mV (bench `model`, column on the extracted core). VCDS at the sampling instants agreed with the model within 0.05 mV in both FLIP states, so the other 43 mV built up inside the integrator core, by about 0.17 mV per cycle. It was first taken for switch charge on the summing node; it was wiring capacitance from OTA B's inverting input to the floating Cint plate, VINT and the phase lines, and the core's layout is mended (see the layout section). The model now decides with 78.0 mV and the transistors with 72.2 mV at tt, read as the comparator clock rises (CI run on revision d8854ae).
 - **Probe of an inner node of the extracted core.** The first model bench ran a copy of the OTA bench that probes `xcore_p2.xamplifier.tail`, and ngspice stopped, because the extracted core is flat and names that node `xamplifier_tail`. The bench renames such probes in its copies.
 - **Test rows converting the pixel's signal.** The first model took the column's reset-minus-signal in test rows too, although TX stays off there, so a test row with a bright pixel gave a signature of 129 instead of 127 (logic bench). The model now drops the column only once TX has fired after auto-zero.
 
