@@ -1,12 +1,10 @@
 """The convergence check's verdicts, on figures typed in for the purpose."""
 
-import importlib.util
+import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("convergence", ROOT / "tools" / "convergence.py")
-convergence = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(convergence)
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import convergence  # noqa: E402
 
 
 def verdicts(coarse, fine, tight):
