@@ -1,4 +1,4 @@
-OTA B loop gain in the integrator: phase 1, phase 2 and reset
+OTA B loop gain in the integrator: phase 1, phase 2 and reset; its DC gain over the output swing
 
 * the blocks around the core
 .include ../spice/bias_gen.spice
@@ -96,6 +96,30 @@ it_rst 0 x_rst dc 0 ac 0
 * DC path for the inverting input, open in AC
 rdc_rst inn_rst y_rst 1g ac=1e18
 
+* swing: every switch of the core open, the output on VINT with the comparator on it. A servo
+* behind a 1e9 s low-pass holds the output at each level from VCM - 200 mV to VCM + 200 mV,
+* and the gain is read at 1 Hz, where the servo no longer acts.
+xcore_sw vcds vrefp vrefn vcm ibias_sw inn_sw y_sw y_sw off off
++ off off off on off on off on off on off on vddb_sw 0 integrator_core
+vsupply_sw vdd vddb_sw 0
+* bias from the reference, with OTA A and the column sink on its other outputs
+xbias_sw vdd 0 isink_sw ia_sw ib_sw bias_gen
+vsense_sw ib_sw ibias_sw 0
+xotaa_sw vcm fa_sw fa_sw ia_sw vdd 0 ota
+xsink_sw col isink_sw 0 column_sink
+* comparator on VINT, held in reset
+xcmp_sw y_sw vcm off off q_sw qb_sw vdd 0 comparator
+cq_sw q_sw 0 10f
+cqb_sw qb_sw 0 10f
+* VINT wire, as in the modulator
+cwvint_sw y_sw 0 15f
+* servo: the inverting input at VCM plus 100 times the output's distance from the level
+vlevel_sw level_sw 0 0.6
+eservo_sw servo_sw vcm y_sw level_sw 100
+rservo_sw servo_sw slow_sw 1g
+cservo_sw slow_sw vcm 1
+vin_sw slow_sw inn_sw dc 0 ac 0
+
 .control
 set num_threads=1
 op
@@ -174,5 +198,26 @@ print ib_ua supply_ua
 set wr_singlescale
 set wr_vecnames
 wrdata ota_loop.txt tdb_p1 tph_p1 tdb_p2 tph_p2 tdb_rst tph_rst
+
+* DC gain over the swing, with every other excitation off, echoed as "swing N vint V" and
+* "swing N gain DB" lines for the post-processor
+alter @vt_p1[acmag]=0
+alter @vt_p2[acmag]=0
+alter @vt_rst[acmag]=0
+alter @it_p1[acmag]=0
+alter @it_p2[acmag]=0
+alter @it_rst[acmag]=0
+alter @vin_sw[acmag]=1
+* levels 0.40, 0.45 ... 0.80 V
+foreach index 1 2 3 4 5 6 7 8 9
+  let level = 0.35 + 0.05*$index
+  alter vlevel_sw dc = $&level
+  op
+  let vint = v(y_sw)
+  echo "swing $index vint $&vint"
+  ac lin 1 1 1
+  let gain = db(v(y_sw)/(v(inn_sw) - v(vcm)))
+  echo "swing $index gain $&gain"
+end
 .endc
 .end

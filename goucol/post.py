@@ -197,6 +197,57 @@ def loop(folder, configurations):
     }
 
 
+# the integrator's output range, VCM - 200 mV to VCM + 200 mV
+SWING_V = (0.40, 0.80)
+LEVEL_TOLERANCE_V = 0.005
+
+
+def _swing(text):
+    """{index: {"vint": V, "gain": dB}} from the deck's "swing N vint V" and "swing N gain DB" lines."""
+    points = {}
+    for line in text.split("\n"):
+        words = line.split()
+        if len(words) != 4 or words[0] != "swing" or words[2] not in ("vint", "gain"):
+            continue
+        try:
+            points.setdefault(int(words[1]), {})[words[2]] = float(words[3])
+        except ValueError:
+            raise MeasureError(f"unreadable swing line: {line.strip()}") from None
+    return points
+
+
+def ota(folder):
+    """OTA B: the worst phase margin of phase 1, phase 2 and the reset, and the least DC gain over
+    those operating points and the levels of the swing, with the output level where it falls."""
+    text = _log(folder)
+    values = _printed(text)
+    configurations = ("p1", "p2", "rst")
+    figures = loop(folder, configurations)
+    points = _swing(text)
+    if not points:
+        raise MeasureError("the run printed no gain over the swing")
+    candidates = []
+    for name in configurations:
+        if f"vint_{name}" not in values:
+            raise MeasureError(f"the run printed no output level for {name}")
+        candidates.append((values[f"gain_{name}"], values[f"vint_{name}"], name))
+    for index, point in sorted(points.items()):
+        for key in ("vint", "gain"):
+            if key not in point:
+                raise MeasureError(f"the run printed no {key} for swing level {index}")
+        candidates.append((point["gain"], point["vint"], f"swing level {index}"))
+    for gain, level, name in candidates:
+        if math.isnan(gain) or math.isnan(level):
+            raise MeasureError(f"the gain or the output level of {name} is not a number")
+    levels = [point["vint"] for point in points.values()]
+    if min(levels) > SWING_V[0] + LEVEL_TOLERANCE_V or max(levels) < SWING_V[1] - LEVEL_TOLERANCE_V:
+        raise MeasureError(f"the swing levels run from {min(levels):.3f} to {max(levels):.3f} V, "
+                           f"short of {SWING_V[0]:.2f} to {SWING_V[1]:.2f} V")
+    gain, level, _ = min(candidates)
+    figures["gain_db"], figures["gain_level_v"] = gain, level
+    return figures
+
+
 RAMP_US = 10.0
 SETTLED = 0.01
 
@@ -348,7 +399,7 @@ BENCHES = {
     "test_mode": test_mode,
     "offset": offset,
     "noise": noise,
-    "ota": lambda folder: loop(folder, ("p1", "p2", "rst")),
+    "ota": ota,
     "cds": lambda folder: loop(folder, ("az", "amp", "hld2", "trk")),
     "startup": startup,
 }

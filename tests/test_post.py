@@ -276,6 +276,64 @@ def test_loop_fails_on_nan_and_on_no_log(tmp_path):
         post.loop(tmp_path, data["configurations"])
 
 
+
+# OTA B: the least gain over the loop configurations and the swing
+
+def ota_log(data, cut=None):
+    lines = []
+    for name, gain, pm, vint in zip(data["configurations"], data["gain"], data["pm"], data["vint"]):
+        lines += [f"gain_{name} = {gain:.6e}", f"pm_{name} = {pm:.6e}", f"vint_{name} = {vint:.6e}"]
+    for index, (vint, gain) in enumerate(zip(data["swing_vint"], data["swing_gain"]), start=1):
+        lines += [f"swing {index} vint {vint:.6g}", f"swing {index} gain {gain:.6g}"]
+    return "".join(line + "\n" for line in lines if cut is None or not line.startswith(cut))
+
+
+def test_ota_gain_is_the_least_over_the_swing_with_its_level(tmp_path):
+    data = synthetic.case("ota_swing.json")
+    (tmp_path / "run.log").write_text(ota_log(data))
+    assert post.ota(tmp_path) == pytest.approx(data["expected"], rel=1e-6, abs=0)
+
+
+def test_ota_gain_may_fall_in_a_loop_configuration(tmp_path):
+    data = synthetic.case("ota_swing.json")
+    data["gain"][1] = 40.0
+    (tmp_path / "run.log").write_text(ota_log(data))
+    figures = post.ota(tmp_path)
+    assert (figures["gain_db"], figures["gain_level_v"]) == pytest.approx((40.0, data["vint"][1]), rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("cut, message", [("swing", "no gain over the swing"), ("swing 3 vint", "no vint for swing level 3"),
+                                          ("vint_rst", "no output level for rst")])
+def test_ota_fails_on_a_missing_point(tmp_path, cut, message):
+    data = synthetic.case("ota_swing.json")
+    (tmp_path / "run.log").write_text(ota_log(data, cut))
+    with pytest.raises(MeasureError, match=message):
+        post.ota(tmp_path)
+
+
+@pytest.mark.parametrize("end", [0, -1])
+def test_ota_fails_when_the_levels_fall_short_of_the_swing(tmp_path, end):
+    data = synthetic.case("ota_swing.json")
+    data["swing_vint"][end] = 0.6
+    (tmp_path / "run.log").write_text(ota_log(data))
+    with pytest.raises(MeasureError, match="short of"):
+        post.ota(tmp_path)
+
+
+def test_ota_fails_on_an_unreadable_swing_line(tmp_path):
+    data = synthetic.case("ota_swing.json")
+    (tmp_path / "run.log").write_text(ota_log(data).replace("swing 4 gain 66.9", "swing 4 gain -"))
+    with pytest.raises(MeasureError, match="unreadable"):
+        post.ota(tmp_path)
+
+
+def test_ota_fails_on_a_gain_that_is_not_a_number(tmp_path):
+    data = synthetic.case("ota_swing.json")
+    (tmp_path / "run.log").write_text(ota_log(data).replace("swing 2 gain 52.1", "swing 2 gain nan"))
+    with pytest.raises(MeasureError, match="not a number"):
+        post.ota(tmp_path)
+
+
 # start-up time
 
 def startup_waves(currents, names):
