@@ -91,7 +91,10 @@ xcolumn col vclamp vrefp vrefn vcm clk sh az test_mode flip int_rst run d vcds v
 * corner every 0.1 ns for 10 ns and then every nanosecond up to 100 ns after RST_N rises before
 * AZ (the charge that the reset switch leaves on FD sets the reset level, and its jump of under
 * 0.5 ns came out 5 mV apart between 10 and 1 ns steps at ff_hot), every nanosecond for 150 ns after
-* AZ falls and for 300 ns after INT_RST falls, in each of the first two rows.
+* AZ falls and for 300 ns after INT_RST falls, and every nanosecond from 10 ns before the residue
+* decision to 40 ns after it, in each of the first two rows. The comparator latches that decision
+* while the end of the row kicks VINT; over 5 ns steps its latch once flipped back afterwards in a
+* way that 1 ns steps did not repeat (ss_cold, -20 mV of offset).
 vfine fine 0 pwl(0 0 1 0)
 
 .control
@@ -104,17 +107,18 @@ set xtrtol=$&xspice_trtol
 option klu gmin=1e-15
 
 * first row at 500 ns, 287 clocks of 200 ns per row; RST_N rises 16 clocks, AZ falls 19 clocks
-* and INT_RST 28 clocks in
+* and INT_RST 28 clocks in, and the comparator takes the residue decision about 3 ns after the
+* clock edge 285 clocks in
 let row_length = 287*200e-9
-compose starts values 3.7e-6 3.71e-6 4.3e-6 6.1e-6
-compose lengths values 99 90 150 300
-compose steps values 0.1e-9 1e-9 1e-9 1e-9
-let points = vector(2*2*(lengths[0] + lengths[1] + lengths[2] + lengths[3] + 4))
+compose starts values 3.7e-6 3.71e-6 4.3e-6 6.1e-6 57.49e-6
+compose lengths values 99 90 150 300 50
+compose steps values 0.1e-9 1e-9 1e-9 1e-9 1e-9
+let points = vector(2*2*(lengths[0] + lengths[1] + lengths[2] + lengths[3] + lengths[4] + 5))
 let index = 0
 let row = 0
 while row < 2
   let window = 0
-  while window < 4
+  while window < 5
     let step = 0
     while step <= lengths[window]
       let points[2*index] = starts[window] + row*row_length + step*steps[window]

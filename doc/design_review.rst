@@ -346,3 +346,8 @@ Review of the built column
      - serious
      - That input runs shielded on metal 4; p1 and p2 couple equally.
      - ``test_residue_margin``; ``make test-corners``.
+   * - B3
+     - OTA B's gain fell to 34 dB at 0.40 V, ff_hot; the bench read it near VCM.
+     - serious
+     - Cascode gate from sink replicas; wider sinks and cascodes; less top current.
+     - ``ota_gain``, ``core_ota_gain`` over 0.40 to 0.80 V.

@@ -532,7 +532,12 @@ def bench():
             logs[name] = printed(block.wait())
             running.remove(block)
 
-        gain_b_db = figure(logs["ota"], "gain_p2", "the OTA B loop run")
+        # OTA B's gain falls towards the ends of the integrator's swing; the model's one gain is the
+        # least over the swing and the loop configurations, as the ota bench's row reads it
+        try:
+            gain_b_db = post.ota(folder / "ota")["gain_db"]
+        except MeasureError as error:
+            raise BenchError(f"the OTA B run: {error}") from None
         gain_a_db = figure(logs["cds"], "gain_amp", "the CDS loop run")
         offset_mv = figure(logs["comparator"], "offset_mv", "the comparator run")
         parameters = {**capacitances, "gain_a": 10 ** (gain_a_db / 20), "gain_b": 10 ** (gain_b_db / 20), "comparator_offset": offset_mv / 1e3}
@@ -620,7 +625,7 @@ PARAMETERS = {
     "c_fb": ("summing node to VINT", "fF", 1e15, EXTRACTED),
     "c_inn_b": ("summing node to other nets", "fF", 1e15, EXTRACTED),
     "gain_a": ("OTA A DC gain, CDS loop in hold", "", 1.0, "bench cds, gain_amp"),
-    "gain_b": ("OTA B DC gain, integrator loop in phase 2", "", 1.0, "bench ota on the extracted core, gain_p2"),
+    "gain_b": ("OTA B DC gain, the least over the output swing and the loop configurations", "", 1.0, "bench ota on the extracted core, gain_db"),
     "comparator_offset": ("comparator offset", "mV", 1e3, "bench comparator, offset_mv"),
 }
 

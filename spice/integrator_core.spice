@@ -97,15 +97,36 @@ xmb4 vbc ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.18 as=0.18 pd
 * gm/ID 12 at L 2 (tables): 5.64 um for 1 uA
 xmp1 vbp1 vbp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.64 l=2 nf=1 ad=2.03 as=2.03 pd=12 ps=12
 
-* NMOS cascode gate
-* half of mp1: about 0.7 uA, the narrow lvt device runs a little strong
-xmp2 vbn2 vbp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.82 l=2 nf=1 ad=1.015 as=1.015 pd=6.36 ps=6.36
-* gm/ID 17 at L 1 (tables): 0.68 um for 0.7 uA, the cascode's current density
-xmnbs vbn2 vbn2 nbt vss sky130_fd_pr__nfet_01v8 w=0.68 l=1 nf=1 ad=0.2448 as=0.2448 pd=2.08 ps=2.08
-* long triode device: about 0.26 V at tt, which becomes the sinks' VDS
-* The sinks' VDS must stay near 0.33 V at ff_hot (2.9 uA from bias_gen). At 0.39 V the output
-* cascode leaves saturation with the output at 0.6 V and the gain falls to 60 dB.
-xmnbt nbt vbn2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1512 as=0.1512 pd=1.56 ps=1.56
+* NMOS cascode gate, from replicas of the sinks
+* The output swings down to VCM - 200 mV = 0.40 V, which leaves about 0.2 V each to the sink and
+* its cascode, so the fold nodes must sit just above the sinks' saturation voltage, which grows
+* with the current and the temperature. mrd is one 5/1 finger of the sinks on a third of their
+* current by width (3.4 uA against 2.8 uA per sink finger at tt on the schematic: the narrow source
+* fingers run strong), held by the cascode replica mrdc near the fold nodes' level, so it copies a
+* sink in place. mrs, the same finger on the same gate, gets three quarters of that current from
+* three of the same source fingers (0.74 at every corner on the schematic) and settles in triode
+* at a fraction of the sinks' saturation voltage; the dense replica mrc adds its extra VGS on top.
+* On the schematic the fold nodes sit at 0.174 V at tt, 0.152 V at ss_cold and 0.206 V at ff_hot
+* with the output at 0.40 V; at ff_hot, where the swing is tightest, the least gain peaks there.
+* Because mrd works near the sinks' own VDS, mrs can always take its share below it: a 10 % error
+* in its share moves the fold nodes by about 15 mV at ff_hot, with no point where vbn2 runs away.
+* a third of the sinks' current (top source plus half the tail): (14.1 + 30)/3 um at L 2
+xmpr1 vsr vbp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.7 l=2 nf=4 ad=2.646 as=3.969 pd=16.14 ps=24.21
+* the sinks' cascode at about twice its current density, so that mrd's VDS is near the fold
+* nodes'
+xmrdc vsr vbn2 drd vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=2.16 as=2.16 pd=12.72 ps=12.72
+* one finger of the sinks
+xmrd drd vsr vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.8 as=1.8 pd=10.72 ps=10.72
+* three of xmpr1's four fingers
+xmpr2 vbn2 vbp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.025 l=2 nf=3 ad=2.646 as=2.646 pd=16.14 ps=16.14
+* the triode replica: a finger of the sinks on mrd's gate, at 3/4 of its current by width
+xmrs nrep vsr vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.8 as=1.8 pd=10.72 ps=10.72
+* about 10 times the cascodes' current density: its extra VGS is the fold nodes' margin above
+* the triode replica
+xmrc vbn2 vbn2 nrep vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.36 as=0.36 pd=2.72 ps=2.72
+* About 0.3 pF of gate on vbn2. Without it the output and the mirror node reach the cascode gates
+* through their overlap capacitance, which costs about 1 deg of phase margin at ff_hot.
+xmcap vss vbn2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 nf=1 ad=2.16 as=2.16 pd=12.72 ps=12.72
 
 * PMOS cascode gate
 * long triode device: about 0.45 V at 0.5 uA, which becomes the top sources' VSD
@@ -114,13 +135,14 @@ xmpbt pbt vbp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=6 nf=1 ad=0.18 as=0.1
 xmpbs vbp2 vbp2 pbt pbt sky130_fd_pr__pfet_01v8_lvt w=1.24 l=1 nf=1 ad=0.4464 as=0.4464 pd=3.2 ps=3.2
 
 * tail
-* Sized for ss_cold, where bias_gen gives only 1.4 uA: 13.3 uA at tt keeps the loop tau near
-* 12.5 ns there, both in phase 2 and in the CDS stage (0.1 % in about 86 ns).
-* gm/ID 12 at L 2 (tables): 75 um for 13.3 uA, VDSAT near 0.12 V
-xm0 tail vbp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=2 nf=10 ad=13.5 as=21.6 pd=78.6 ps=125.8
+* Sized for ss_cold, where bias_gen gives only 1.4 uA: 10.6 uA at tt keeps the phase 2 loop tau
+* near 13 ns there. More tail current would add to the sinks' current and their saturation
+* voltage at ff_hot, which the output's low end cannot spare.
+* gm/ID 12 at L 2 (tables): 60 um for 10.6 uA, VDSAT near 0.12 V
+xm0 tail vbp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=2 nf=10 ad=10.8 as=12.96 pd=63.6 ps=76.32
 
 * input pair, wells on the tail
-* gm/ID 14.5 at L 0.5 (tables): 21.4 um for 6.3 uA, gm 92 uS
+* 21.4 um at L 0.5: 5.4 uA each at tt, gm/ID 15 and gm 81 uS on the schematic
 xm1 pd_l inp tail tail sky130_fd_pr__pfet_01v8_lvt w=21.4 l=0.5 nf=4 ad=3.852 as=3.852 pd=22.84 ps=22.84
 xm2 pd_r inn tail tail sky130_fd_pr__pfet_01v8_lvt w=21.4 l=0.5 nf=4 ad=3.852 as=3.852 pd=22.84 ps=22.84
 
@@ -135,19 +157,25 @@ xm11 fold_l vbc pd_l pd_l sky130_fd_pr__pfet_01v8_lvt w=10.8 l=0.35 nf=2 ad=1.94
 xm12 fold_r vbc pd_r pd_r sky130_fd_pr__pfet_01v8_lvt w=10.8 l=0.35 nf=2 ad=1.944 as=3.888 pd=11.52 ps=23.04
 
 * top current sources
-* gm/ID 12 at L 2 (tables): 28.2 um for 5 uA, gm/gds above 100
-xm7 src_l vbp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28.2 l=2 nf=4 ad=5.076 as=7.614 pd=29.64 ps=44.46
-xm8 src_r vbp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28.2 l=2 nf=4 ad=5.076 as=7.614 pd=29.64 ps=44.46
-* gm/ID 12 at L 1 (tables): 12.4 um for 5 uA
-xm9 mirror vbp2 src_l src_l sky130_fd_pr__pfet_01v8_lvt w=12.4 l=1 nf=2 ad=2.232 as=4.464 pd=13.12 ps=26.24
-xm10 out vbp2 src_r src_r sky130_fd_pr__pfet_01v8_lvt w=12.4 l=1 nf=2 ad=2.232 as=4.464 pd=13.12 ps=26.24
+* 2.5 times mp1 (3.1 uA at tt on the schematic, the narrow fingers run a little strong): the
+* cascode branch's current sets the output cascode's gm/gds and part of the sinks' current, so the
+* gain at the low end of the swing rises as it falls. It also limits the output's rising slew.
+xm7 src_l vbp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.1 l=2 nf=4 ad=2.538 as=3.807 pd=15.54 ps=23.31
+xm8 src_r vbp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.1 l=2 nf=4 ad=2.538 as=3.807 pd=15.54 ps=23.31
+* 6.2 um at L 1 on the same current: gm/ID 11 at tt on the schematic
+xm9 mirror vbp2 src_l src_l sky130_fd_pr__pfet_01v8_lvt w=6.2 l=1 nf=2 ad=1.116 as=2.232 pd=6.92 ps=13.84
+xm10 out vbp2 src_r src_r sky130_fd_pr__pfet_01v8_lvt w=6.2 l=1 nf=2 ad=1.116 as=2.232 pd=6.92 ps=13.84
 
 * NMOS cascodes and mirror
-* gm/ID 17 at L 1 (tables): 5 um for 5 uA, gm 85 uS for a fold pole above 400 MHz
-xm5 mirror vbn2 fold_l vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.8 as=1.8 pd=10.72 ps=10.72
-xm6 out vbn2 fold_r vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.8 as=1.8 pd=10.72 ps=10.72
-* gm/ID 13 at L 1 (tables): 5 um for 11 uA, small gates for a mirror pole near 300 MHz
-xm3 fold_l mirror vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.8 as=1.8 pd=10.72 ps=10.72
-xm4 fold_r mirror vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.8 as=1.8 pd=10.72 ps=10.72
+* With the output at 0.40 V the cascode keeps about 0.2 V: 14 um for a saturation voltage of
+* 0.084 V at ff_hot, L 1 for gm/gds. Wider or longer cost phase margin through the fold pole.
+xm5 mirror vbn2 fold_l vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=2.52 as=5.04 pd=14.72 ps=29.44
+xm6 out vbn2 fold_r vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=2.52 as=5.04 pd=14.72 ps=29.44
+* The sinks carry the top current and half the tail, 8.5 uA at tt and 12.8 uA at ff_hot, in about
+* 0.2 V: 15 um brings their saturation voltage to 0.077 V at tt and 0.107 V at ff_hot. Fingers of
+* 5 um: 3 um fingers lost 2 dB of gain at ff_hot. Their gates load the mirror node, so they are no
+* longer than L 1.
+xm3 fold_l mirror vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 nf=3 ad=2.7 as=3.6 pd=11.52 ps=16.56
+xm4 fold_r mirror vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 nf=3 ad=2.7 as=3.6 pd=11.52 ps=16.56
 
 .ends integrator_ota

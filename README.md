@@ -149,7 +149,8 @@ the sampler swaps its phases, as in the circuit. The bench `model` (command
 `python3 -m goucol.model_bench`) takes every parameter from simulations at
 the corner of the run: the capacitances from the netlists, read with the
 kit's MIM model (the CDS network's schematic and the extracted integrator
-core), OTA B's DC gain in its phase 2 loop on the extracted core and OTA A's
+core), OTA B's DC gain on the extracted core, the least over its output
+swing and its loop configurations (as the `ota` bench reads it), and OTA A's
 in the CDS loop (copies of the `ota` and `cds` benches), and the comparator's
 offset (a copy of the `comparator` bench). It then runs the model in test
 mode, simulates the transistor test-mode row at the same corner itself, and
@@ -295,7 +296,7 @@ integrator core drawn as it is now and extracted from its layout.
 ![integrator core](doc/integrator_core.png)
 
 `layout/integrator_core.py` draws the core with gdstk in one cell of
-95.78 x 136.15 um (13,040 um2): OTA B's input pair common-centroid with
+97.45 x 138.25 um (13,472 um2): OTA B's input pair common-centroid with
 dummies, the 200 fF MIM units of Cs, Cr and the two Cint halves in one array
 with a ring of dummy units, and the sampler switches symmetric about the
 summing node. `make test` builds the GDS into `build/` before the sign-off;
@@ -316,7 +317,7 @@ opposite sides under a vss bar on metal 2, so that their charges cancel,
 the strip's other contact, joined below the strip, and the pair's gate.
 Between the Cint top plates and those of Cs and Cr the lanes carry vss on
 metal 4 as well. The extraction leaves 0.18 fF from the inverting input to
-`ci_in`, 0.095 fF to VINT, and 0.043 and 0.044 fF to p1 and p2
+`ci_in`, 0.095 fF to VINT, and 0.042 and 0.044 fF to p1 and p2
 (`doc/failures.md` has the version before, with 1.35, 0.39, 0.042 and
 0.063 fF).
 

@@ -199,8 +199,8 @@ on the transfer barrier are the largest term, and CDS cannot remove them:
 
 ![noise terms](plots/noise_terms.png)
 
-The drawn integrator core (OTA B, the sampler, the DAC and Cint), 95.78 by
-136.15 um:
+The drawn integrator core (OTA B, the sampler, the DAC and Cint), 97.45 by
+138.25 um:
 
 ![integrator core](integrator_core.png)
 

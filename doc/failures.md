@@ -22,6 +22,7 @@ those of the CI run in the README.
 - **OTA current from 19.3 to 29.7 uA over the corners.** Bias devices of 0.69 and 1.38 um fall in different width bins of the models. All bias branches are now built from the same 1 um unit.
 - **Gain of 59.99 dB at ff_hot and a phase 2 time constant of 15.8 ns at ss_cold, on the real bias.** The constant-gm reference gives 1.40 uA at ss_cold and 2.89 uA at ff_hot, where the OTA benches had used an ideal 2 uA. At ff_hot the fold node sat at 0.39 V and starved the output cascode, and at ss_cold the pair's gm fell with its current. The fold node is now lower and the tail larger (75 um, 13.3 uA at tt), and the benches take their bias from the bias generator.
 - **A halved reference diode to save power.** The narrow lvt device's threshold differs from the wide mirrors', so the tail came out at 10.5 uA instead of 14.8 uA. The reference diode stays at 5.64 um.
+- **DC gain of 34.1 dB at the bottom of the integrator's swing at ff_hot.** The ota bench read the gain with the output near VCM only (62.6 dB at ff_hot). Held by a servo at 0.40 to 0.80 V, the extracted core gave 34.1 dB at 0.40 V at ff_hot and 55.7 dB at tt. The cascode gate came from a long triode device on the constant-gm current, which put the fold nodes at 0.34 V at ff_hot, and the 5/1 sinks at 18 uA needed 0.19 V there, so no gate level could serve: forced from a source, it gave at most 44.7 dB at 0.40 V (a scratch deck of the core's schematic with the real bias, not kept). Sinks and cascodes of 10/1 raised that to 54.7 dB, and of 20/1 to 60.1 dB with phase 1's margin down from 79.6 to 68.9 deg; sinks of L 2 at twice the width added under 1 dB and lost 14 to 17 deg to the mirror pole. The top current sources came down from 5 to 3 times the 1 uA reference, since the output cascode's gm/gds and the sinks' current decide the low end, for 4.5 dB more (2.5 times now), and the tail from 75 to 60 um. The first replica bias copied a sink with a diode (VDS = VGS) and gave its triode twin 0.9, then 0.75, of that current; at ss_cold, in weak inversion, the twin at a low VDS could not carry its share against the diode's at 0.67 V, and vbn2 ran up to 1.05 to 1.10 V, the fold nodes to 0.34 to 0.37 V and the gain at 0.40 V to 40.6 to 50.1 dB (schematic, with a 75 um tail or 2.5 uA of top current). Its cascode (mrdc) now holds the copy at the fold nodes' level, where the twin can always take its share. Sinks in 3 um fingers lost about 2 dB at ff_hot against 5 um fingers. A plain wide-swing diode on vbn2 (0.42/2) gave 61.2 dB at ff_hot, 0.4 dB under the replicas, but its level follows its own VGS, not the sinks: the fold nodes spread from 0.12 V at ss_cold to 0.19 V at ff_hot, and with L 4 to 0.29 V at ff_hot (51.7 dB). On the extracted core the least gain over the swing is now 66.5 dB at tt, 67.2 dB at ss_cold and 62.4 dB at ff_hot, each at 0.40 V, with 72.2, 75.7 and 68.9 deg of phase margin (`signoff sim`, bench `ota`).
 
 - **OTA A noise held on Cos (first cut).** With 5/1 sinks and no degeneration, and about 0.64 pF on the OTA output during AZ, what AZ freezes came to 840 uV at tt, 811 uV of it from the OTA (scratch noise deck with the frozen sum formed by linear VCVS). The sinks had about five times the input pair's noise power. OTA A now has its own cell with 20/2 sinks over 4.6 kOhm of poly, an 80/0.5 pair, Cos of 2.4 pF and a 4.8 pF load on VCDS during AZ: 211 uV at tt and 254 uV at ff_hot.
 - **First degenerated OTA A.** Sinks of 6/1.5 over 5 kOhm, a triode bias of L 15 and pair cascodes of 17/0.35 put the fold nodes at 0.44 V at ff_hot, with the pair cascode in triode (VDS 0.14 V against VDSAT 0.17 V) and a gain of 58 dB (cds bench). A triode bias of L 10, 20/2 sinks and 40/0.5 pair cascodes give 66.6 dB.
@@ -59,7 +60,7 @@ those of the CI run in the README.
 - **vdd shorted to vss.** The ring's top side was drawn before the top channel's tracks were counted and crossed them, joining vdd, vss, vint, int_rst and several OTA nets (LVS). The ring now encloses the top channel.
 - **Magic LU.2 and LU.3.** With one tap every fourth device, parts of the tail, mnbt and mpbt lay more than 15 um from a tap. Taps are now placed by distance, and wide devices are drawn in strips of at most about 11 um.
 - **Extracted loop half as fast in the first floorplan.** With the array on top and the input pair three rows away, the extracted phase 1 crossover was 41 MHz against 88.6 MHz on the schematic and the phase 2 time constant 11.7 ns against 7.95 ns at tt. A 0.19 fF coupling between neighbouring amp_out and amp_inn lines acted through the OTA's gain around the loop probe, so the loop gain read 56.5 dB at 100 Hz instead of 68.4 dB. The switch row now lies next to the array with the pair row right above it.
-- **Test-mode residue 10 to 12 mV from the comparator's threshold.** With the residue read as the comparator clock rises, the whole column decided it 9.8 mV above VCM at tt, 11.1 mV at ss_cold and 11.9 mV below at ff_hot (bench `test_mode`, core extracted), against at least 50 mV and 100 mV aimed at, and a column offset moved it by 0.3 mV per mV at ff_hot. A scratch deck of the modulator alone in test mode, with an ideal square wave on VCDS and not kept in the project, gave about 100 mV 2 ns before the clock on the core's schematic at tt and ff_hot and 23 and 16 mV on its extraction. Deleting the extracted capacitors from OTA B's inverting input to ci_in (1.35 fF), VINT (0.39 fF), p1 (0.042 fF) and p2 (0.063 fF) gave 100 mV back. In phase 1 ci_in floats one integrator state below the inverting input while VINT returns to VCM, so the first two hand back Cx/Cint of the state in every cycle, and each edge of a phase line leaves a fixed charge in every cycle: at ff_hot the p1 coupling alone was worth +53 mV of residue and the p2 coupling -76 mV, and equal couplings cancelled. The places were the inverting input's channel track next to ci_in's, its metal 1 legs in the summing strip beside those of ci_in and VINT, the Cint top plates beside Cs and Cr, and the p2 track passing over the strip's contact between p1 and p2. The inverting input now leaves the channels: it runs on metal 4 over a vss shield on metal 3 and drops only onto that contact, onto the strip's other contact (joined on metal 2 past the strip's body tap) and onto the pair's gate, p1 and p2 reach the strip from opposite sides under a vss bar on metal 2, and vss metal 4 stands between the Cint and the Cs and Cr top plates. The first version dropped onto both strip contacts from above and had no metal 4 between the plates: 0.56 fF to ci_in and 0.038 and 0.058 fF to p1 and p2, for 48, 42 and 40 mV at tt, ff_hot and ss_cold in the scratch deck. Joining the two strip contacts on metal 2 under the strip took p2 to 0.065 fF against 0.033 fF for p1. Reaching the far contact by a metal 1 leg beside ci_in's left 0.24 fF to ci_in: 68.4, 67.0 and 63.5 mV in the whole column at tt, ss_cold and ff_hot, and 51.0 mV at tt, 1.62 V and -40 C. The drawn core now keeps 0.18 fF to ci_in, 0.095 fF to VINT and 0.043 and 0.044 fF to p1 and p2, and the whole column, on the test deck's 5 ns step, decides with 72.2, 62.6 and 68.5 mV at tt, ss_cold and ff_hot (CI run on revision d8854ae) and with at least 58.9 mV at the twelve crossings of supply and temperature (`make test-corners`).
+- **Test-mode residue 10 to 12 mV from the comparator's threshold.** With the residue read as the comparator clock rises, the whole column decided it 9.8 mV above VCM at tt, 11.1 mV at ss_cold and 11.9 mV below at ff_hot (bench `test_mode`, core extracted), against at least 50 mV and 100 mV aimed at, and a column offset moved it by 0.3 mV per mV at ff_hot. A scratch deck of the modulator alone in test mode, with an ideal square wave on VCDS and not kept in the project, gave about 100 mV 2 ns before the clock on the core's schematic at tt and ff_hot and 23 and 16 mV on its extraction. Deleting the extracted capacitors from OTA B's inverting input to ci_in (1.35 fF), VINT (0.39 fF), p1 (0.042 fF) and p2 (0.063 fF) gave 100 mV back. In phase 1 ci_in floats one integrator state below the inverting input while VINT returns to VCM, so the first two hand back Cx/Cint of the state in every cycle, and each edge of a phase line leaves a fixed charge in every cycle: at ff_hot the p1 coupling alone was worth +53 mV of residue and the p2 coupling -76 mV, and equal couplings cancelled. The places were the inverting input's channel track next to ci_in's, its metal 1 legs in the summing strip beside those of ci_in and VINT, the Cint top plates beside Cs and Cr, and the p2 track passing over the strip's contact between p1 and p2. The inverting input now leaves the channels: it runs on metal 4 over a vss shield on metal 3 and drops only onto that contact, onto the strip's other contact (joined on metal 2 past the strip's body tap) and onto the pair's gate, p1 and p2 reach the strip from opposite sides under a vss bar on metal 2, and vss metal 4 stands between the Cint and the Cs and Cr top plates. The first version dropped onto both strip contacts from above and had no metal 4 between the plates: 0.56 fF to ci_in and 0.038 and 0.058 fF to p1 and p2, for 48, 42 and 40 mV at tt, ff_hot and ss_cold in the scratch deck. Joining the two strip contacts on metal 2 under the strip took p2 to 0.065 fF against 0.033 fF for p1. Reaching the far contact by a metal 1 leg beside ci_in's left 0.24 fF to ci_in: 68.4, 67.0 and 63.5 mV in the whole column at tt, ss_cold and ff_hot, and 51.0 mV at tt, 1.62 V and -40 C. The drawn core now keeps 0.18 fF to ci_in, 0.095 fF to VINT and 0.042 and 0.044 fF to p1 and p2, and the whole column, on the test deck's 5 ns step, decides with 72.2, 62.6 and 68.5 mV at tt, ss_cold and ff_hot (CI run on revision d8854ae) and with at least 58.9 mV at the twelve crossings of supply and temperature (`make test-corners`).
 - **Planted Cint fault no longer applied after the redraw.** Its patch carries the array's lane table as context, and the redraw made the middle lane a vss lane, so the patch failed and the core's fault check stopped in CI. The patch is taken again from the new table; LVS fails with it and passes without it (`signoff run signoff/integrator_core.toml --only lvs,faults`).
 
 ## Sequencer
@@ -75,6 +76,8 @@ those of the CI run in the README.
 - **Test rows converting the pixel's signal.** The first model took the column's reset-minus-signal in test rows too, although TX stays off there, so a test row with a bright pixel gave a signature of 129 instead of 127 (logic bench). The model now drops the column only once TX has fired after auto-zero.
 
 ## Testbenches and simulation
+
+- **Residue decision flipped back over 5 ns steps.** With the mended OTA B, the test-mode pair at ss_cold with -20 mV of offset gave 2 counts of shift: the comparator took the residue decision right, 77 mV above the threshold, and its latch flipped back about 7 ns later, while the end of the row kicked VINT and the clock was still high. The same row at a 1 ns step everywhere kept the decision (0 counts, residue 83.0 and 80.6 mV against 80.1 and 76.8 mV). The row decks now also step every nanosecond from 10 ns before the residue decision to 40 ns after it, which gives 0 counts and 80.0 and 76.1 mV there.
 
 - **Capacitances read from an AC run with every reference driven.** The first noise deck read FD's capacitance and the follower's gain from an AC run in which VCLAMP and VCM also carried their AC values, so the CDS stage pushed the column back through C1. The follower gain read 0.82 at tt against 0.91 with the references quiet, which put the photodiode term 10 % low. The noise deck now silences the references for that run.
 - **Whole-column runs not converged in time step.** With a 10 ns step and trtol 7, ngspice stepped over the integrator's RC-delayed reset release, and the charge left on the offset-storage capacitor then depended on where the time points fell (0.04 against 0.43 mV between two rows at ss_cold, 2 counts of test-mode shift). The row decks now force 1 ns points for 150 ns after AZ falls and 300 ns after INT_RST falls, and `make convergence` compares each row deck with a 1 ns run.
