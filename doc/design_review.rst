@@ -315,7 +315,7 @@ were worked through analytically and with small decks of the kit's devices.
        phase 2 had no phase margin figure; about 58 deg was estimated at
        ff_hot.
      - minor
-     - The CDS loop bench has that configuration: 63.2 deg at ff_hot (CI run
+     - The CDS loop bench has that configuration: 63.3 deg at ff_hot (CI run
        in the README, extracted core as the load), at least 65.1 deg at the
        crossings (``doc/crossings.md``).
      - ``cds_phase_margin`` at every corner; ``make crossings``.

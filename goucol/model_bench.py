@@ -657,7 +657,7 @@ def report(run, document, table):
         + (f", on revision {revision}" if revision else "") + ".",
         "The figures come from the real-number model (`model/column.sv`), not from transistors. Its parameters come from that run's"
         " block simulations at tt: the capacitances of the CDS network's schematic and of the extracted integrator core, read with"
-        " the kit's MIM model, the DC gains of OTA A and OTA B in their loops and the comparator's offset.",
+        " the kit's MIM model, OTA A's DC gain in its loop, OTA B's DC gain as the least over its output swing and its loops, and the comparator's offset.",
         "",
         "The model converts reset-minus-signal levels on the column line in normal mode, and the edge of every code from 1 to 255"
         " (the level at which the code is first reached) is found by bisection to 0.01 LSB."

@@ -21,6 +21,7 @@ CASES = [
     ("conversion", "ff_hot", {"level": 0.9, "temp": 105}),
     ("test_mode", "tt", {"offset_mv": 20}),
     ("test_mode", "ss_cold", {"offset_mv": 20}),
+    ("test_mode", "ss_cold", {"offset_mv": -20}),
     ("test_mode", "ff_hot", {"offset_mv": -20}),
     ("test_mode", "ff_hot", {"offset_mv": -10}),
     ("offset", "tt", {}),

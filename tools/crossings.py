@@ -26,7 +26,7 @@ BENCHES = [
     ("column sink and bias", "sink_bias", None),
     ("bias start-up", "startup", ["settle_us", "isink_ua", "ia_ua", "ib_ua"]),
     ("CDS stage", "cds", ["phase_margin_deg", "pm_az", "pm_amp", "tail_margin_mv", "tau_amp_ns"]),
-    ("integrator core", "ota", ["gain_db", "phase_margin_deg", "pm_p1", "pm_p2", "pm_rst", "tau_p2_ns"]),
+    ("integrator core", "ota", ["gain_db", "gain_level_v", "phase_margin_deg", "pm_p1", "pm_p2", "pm_rst", "tau_p2_ns"]),
     ("integrator transient", "integrator", None),
     ("comparator", "comparator", None),
     ("phase generator", "phases", None),

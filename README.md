@@ -36,7 +36,7 @@ through the kit's stock OpenROAD flow on sky130_fd_sc_hd (`flow/`).
 
 ## Results
 
-Figures from one CI run, `.ci/run` on a clean clone of revision d8854ae,
+Figures from one CI run, `.ci/run` on a clean clone of revision 2a76ac8,
 with an empty HOME. There `signoff run signoff/goucol.toml` and `signoff run
 signoff/integrator_core.toml` each ended SIGNOFF PASS; the one open item,
 the drawn CDS stage, is the project's own row and gates no check. The lock
@@ -55,22 +55,22 @@ every row at each corner.
 | row | bench figure | limit | worst | where | core | status |
 |---|---|---|---|---|---|---|
 | conversion, typical, 10 to 90 % of full scale | `conversion.error_lsb` | at most 2 LSB | 0.79 LSB (0.16 to 0.79) | tt, 90 % | extracted | met |
-| conversion, every corner, 10 and 90 % | `conversion.error_lsb` | at most 3 LSB | 0.91 LSB (0.06 to 0.91) | ss_cold, 90 % | extracted | met |
+| conversion, every corner, 10 and 90 % | `conversion.error_lsb` | at most 3 LSB | 0.85 LSB (0.06 to 0.85) | ss_cold, 90 % | extracted | met |
 | conversion at 125 C (stretch) | `conversion.error_lsb` | at most 3 LSB | 0.95 LSB (0.07 to 0.95) | tt, 125 C, 10 % | extracted | met |
 | linear swing, 1.62 V slow | `swing.linear_mv` | at least 400 mV | 709 mV | ss_cold, -40 C | not in the bench | met |
 | test-mode signature | `test_mode.signature` | 125 to 131 | 127 at every corner | every corner | extracted | met |
 | test-mode offset rejection, -20 and +20 mV | `test_mode.shift_counts` | at most 1 | 0 at every corner | every corner | extracted | met |
 | test-mode offset rejection, -10 mV (project's row) | `test_mode.shift_counts` | at most 1 | 0 | ff_hot | extracted | met |
-| test-mode residue from the threshold, no offset (project's row) | `test_mode.residue_margin_mv` | at least 50 mV | 62.6 mV (62.6 to 72.2) | ss_cold | extracted | met |
-| OTA B gain in the integrator loop | `ota.gain_db` | at least 60 dB | 62.6 dB | ff_hot | extracted | met |
-| integrator loop phase margin | `ota.phase_margin_deg` | at least 60 deg | 77.1 deg | ff_hot | extracted | met |
-| CDS loop phase margin | `cds.phase_margin_deg` | at least 60 deg | 63.2 deg | ff_hot | extracted (load) | met |
+| test-mode residue from the threshold, no offset (project's row) | `test_mode.residue_margin_mv` | at least 50 mV | 66.1 mV (66.1 to 80.0) | ff_hot | extracted | met |
+| OTA B DC gain, the least over the output swing of 0.40 to 0.80 V | `ota.gain_db` | at least 60 dB | 62.4 dB, at 0.40 V | ff_hot | extracted | met |
+| integrator loop phase margin | `ota.phase_margin_deg` | at least 60 deg | 68.9 deg | ff_hot | extracted | met |
+| CDS loop phase margin | `cds.phase_margin_deg` | at least 60 deg | 63.3 deg | ff_hot | extracted (load) | met |
 | bias start-up after a 10 us ramp | `startup.settle_us` | at most 50 us | 2.0 us | ss_cold | extracted (load) | met |
-| column offset, sigma of 30 samples | `offset.column_mv` | at most 2 mV | 0.14 mV | tt | extracted | met |
+| column offset, sigma of 30 samples | `offset.column_mv` | at most 2 mV | 0.08 mV | tt | extracted | met |
 | input-referred noise, an estimate | `noise.input_uv` | at most 700 uV rms | 562 uV rms | ff_hot | extracted | met |
-| column power over a row | `power.column_uw` | at most 280 uW | 140.0 uW | tt | extracted | met |
+| column power over a row | `power.column_uw` | at most 280 uW | 140.6 uW | tt | extracted | met |
 | model against transistors, test signature | `model.signature_error_counts` | at most 2 | 0 | tt | model and extracted | met |
-| model INL over every code (stretch) | `model.inl_lsb` | at most 0.5 LSB | 0.038 LSB | tt | model | met |
+| model INL over every code (stretch) | `model.inl_lsb` | at most 0.5 LSB | 0.045 LSB | tt | model | met |
 | sequencer testbench around the model | `logic.failures` | at most 0 | 0 of 371 checks | Icarus | RTL | met |
 | reset test | `logic.unknown_outputs` | at most 0 | 0 | Icarus | RTL | met |
 | routed logic, worst slack, slow, 5 % derate | `flow.worst_slack_slow_ns` | at least 0 ns | 0.836 ns | ss, 100 C, 1.60 V, hold | routed | met |
@@ -78,53 +78,58 @@ every row at each corner.
 | routed logic, DRC markers, unrouted and antenna nets | `flow.violations` | at most 0 | 0 | | routed | met |
 
 The drawn core's own configuration judges OTA B on the extracted core alone
-(bench `core`): 62.6 dB of loop gain and 77.1 deg of phase margin at
-ff_hot (worst of phase 1, phase 2 and reset, with the comparator as the
-load), 69.7 dB and 82.2 deg at ss_cold.
+(bench `core`): a DC gain of 62.4 dB and 68.9 deg of phase margin at
+ff_hot, 66.5 dB and 72.2 deg at tt, 67.2 dB and 75.7 deg at ss_cold. The
+gain is the least over phase 1, phase 2 and the reset near VCM and over nine
+output levels from 0.40 to 0.80 V, each held by a servo behind a 1e9 s
+low-pass with the core's switches open and read at 1 Hz; at each corner it
+is least at 0.40 V. The margin is the worst of phase 1, phase 2 and the
+reset, with the comparator as the load.
 
 The test-mode bench reads the residue as the comparator clock rises for the
 residue decision (VINT against VCM), and prints how far it moves per mV of
 column offset (`residue_shift_per_mv`, mV of VINT per mV). The start one
 feedback step below zero aims at 100 mV, midway between thresholds, and the
 project's row `test_residue_margin` asks for at least 50 mV with no offset.
-The CI run decides with 72.2 mV at tt, 62.6 mV at ss_cold and 68.5 mV at
+The CI run decides with 68.6 mV at tt, 80.0 mV at ss_cold and 66.1 mV at
 ff_hot, and the pairs with an offset keep the signature at 127 with the
-residue at least 57.9 mV (ss_cold and ff_hot, -20 mV). `make test-corners`
+residue at least 56.3 mV (ff_hot, -20 mV). `make test-corners`
 runs the pairs at every crossing of 1.62 and 1.98 V with -40 and 105 C for
 tt, ss and ff devices (`doc/test_mode_corners.md`): signature 127
-everywhere, with the residue at least 58.9 mV from the threshold with no
-offset (ff, 1.62 V, -40 C) and at least 51.9 mV with -20 mV (ss, 1.98 V, 105
-C).
+everywhere, with the residue at least 53.8 mV from the threshold with no
+offset and at least 47.4 mV with -20 mV (both at ss, 1.98 V, 105 C).
 
 The residue is the most sensitive figure of the column, since 1 % of gain
 moves it by 128 mV, and the step and the truncation tolerance show in it.
 The test-mode deck steps at most 5 ns, since at 10 ns the ss_cold residue
-lay 6.8 mV above a 1 ns run. The decks run the XSPICE bridges at a trtol of
-7; at ngspice's own 1 and a 1 ns step `make convergence` gives 69.7 mV at
-tt, 65.2 mV at ss_cold and 63.3 mV at ff_hot (53.6 mV there with -20 mV),
-between 5.2 mV below and 3.2 mV above the committed decks. The crossings
+lay 6.8 mV above a 1 ns run, and the row decks step every nanosecond around
+each row's residue decision. The decks run the XSPICE bridges at a trtol of
+7; at ngspice's own 1 and a 1 ns step `make convergence` gives 67.3 mV at
+tt, 82.2 mV at ss_cold and 59.3 mV at ff_hot (51.4 mV there with -20 mV),
+between 6.8 mV below and 3.8 mV above the committed decks. The crossings
 were not run at trtol 1 on this deck. Of what is missing to 100 mV, about 10
 mV is VINT's drop between the end of phase 2 and the comparator clock (80.3
-against 69.7 mV at tt and trtol 1, in a scratch run): the amplifier-side
-switch opens first, and the comparator decides while OTA B has no feedback.
-The model puts 78.0 mV on the column's capacitances and OTA gains at tt. The
+against 69.7 mV at tt and trtol 1, in a scratch run on revision d8854ae):
+the amplifier-side switch opens first, and the comparator decides while OTA
+B has no feedback. The model puts 76.1 mV on the column's capacitances and
+OTA gains at tt. The
 integrator block bench puts the sampler's gain 1.8 % low and the DAC's 1.7 %
 low on the extracted core at tt (`sampler_gain_err_pct` and
 `dac_gain_err_pct`, bench `integrator`), which is mostly Cs/Cint and Cr/Cint
 with the extracted wiring on Cint; their ratio, which sets the code and the
-signature, is 0.9998.
+signature, is 0.9993 (`signoff sim` of that bench on revision 2a76ac8).
 
 The noise figure is an estimate from `.noise` of each sampling
 configuration plus the kT/C of each sampling event, every capacitance taken
 from the run at its corner (ngspice has no periodic noise analysis). At
 ff_hot its terms are the photodiode's two kT/2C events on the TX barrier
-(465 uV), what auto-zero freezes on the CDS stage (253 uV), the pixel and
+(464 uV), what auto-zero freezes on the CDS stage (253 uV), the pixel and
 sink (132 uV), what SH freezes on the C1 plate (121 uV), OTA B's per-cycle
-noise averaged over 256 cycles (64 uV) and a 20 uV allowance for the
+noise averaged over 256 cycles (66 uV) and a 20 uV allowance for the
 comparator; at tt the sum is 472 uV and at ss_cold 406 uV. The design aimed
 at 525 uV at the worst corner and reached it at tt and ss_cold but not at
-ff_hot: there the photodiode term alone is 465 uV, which leaves 244 uV for
-everything else against the 317 uV that the other terms make.
+ff_hot: there the photodiode term alone is 464 uV, which leaves 246 uV for
+everything else against the 318 uV that the other terms make.
 
 The power figure covers the column and the pixel's sink current; the kit
 buffers standing for the sequencer's output cells draw 0.26 uW more. The
@@ -159,10 +164,10 @@ compares the two signatures.
 At tt in the CI run the model gives 127 and the transistors
 127 (`signature_error_counts` 0). The model's INL over
 every code, each of the 255 code edges found by bisection to 0.01 LSB, is
-0.038 LSB against the end-point line (`inl_lsb`), and its DNL 0.025 LSB.
+0.045 LSB against the end-point line (`inl_lsb`), and its DNL 0.031 LSB.
 `make model-linearity` writes the whole transfer with DNL and INL per code
 to `doc/model_linearity.md`. At tt the model decides the test-mode residue
-with 78.0 mV and the transistors with 72.2 mV. The model carries no coupling
+with 76.1 mV and the transistors with 68.6 mV. The model carries no coupling
 from OTA B's inverting input to the floating Cint plate or to the phase
 lines, which the drawn core keeps small (see the drawn core below), and it
 takes the decision at the end of phase 2, where the transistors take it
@@ -247,46 +252,49 @@ OPEN.
 ## Runs outside CI
 
 These runs take longer than CI allows and are recorded in `doc/`, each
-file generated by its make target on the revision named, all with the
-integrator core drawn as it is now and extracted from its layout.
+file generated by its make target on the revision named, each with the
+integrator core extracted from its layout, and all but the mismatch record
+with the core as it is drawn now.
 
-- `make convergence` (`doc/convergence.md`, revision d8854ae): the
-  conversion at tt and 50 %, ss_cold and 10 %, ff_hot and 90 %, a pair of
-  test-mode rows at each corner with 20 mV of offset and one with -10 mV at
-  ff_hot, the offset and the power bench at tt, each at the committed step
-  and again with a 1 ns maximum step everywhere, and the decks with the
-  sequencer a third time at 1 ns with the XSPICE bridges at trtol 1. 35 of
-  35 figures are the same within 0.25 LSB, 5 mV of residue, 0 counts and 1 %
-  of power. The 1 ns run of the tt test-mode pair stops at 3.70 us (timestep
+- `make convergence` (`doc/convergence.md`, revision 2a76ac8): the
+  conversion at tt and 50 %, ss_cold and 10 %, ff_hot and 90 %, pairs of
+  test-mode rows with +20 mV of offset at tt and ss_cold and -20 mV at
+  ss_cold and ff_hot, and one with -10 mV at ff_hot, the offset and the
+  power bench at tt, each at the committed step and again with a 1 ns
+  maximum step everywhere, and the decks with the sequencer a third time at
+  1 ns with the XSPICE bridges at trtol 1. 40 of 40 figures are the same
+  within 0.25 LSB, 5 mV of residue, 0 counts and 1 % of power. The 1 ns
+  run of the tt test-mode pair stops at 3.70 us (timestep
   too small, see `doc/failures.md`), so the run at 1 ns and trtol 1 judges
   that case. At trtol 1 the tt conversion at 50 % gives code 124 against 123
-  (0.14 against 0.56 LSB of error).
-- `make crossings` (`doc/crossings.md`, revision 15a2370): the eight block
+  (0.16 against 0.56 LSB of error).
+- `make crossings` (`doc/crossings.md`, revision 2a76ac8): the eight block
   benches at six crossings of the ranges (ss, 1.62 V, -40 C; ff, 1.62 V,
   105 C; tt with resistors and capacitors high and low; ss with them low;
   ff at 1.98 V and 105 C with them high). None failed or missed a row. The
   least margins there: CDS loop phase margin 65.1 deg (ff at 1.98 V, 105 C,
-  passives high), integrator loop phase margin 77.8 deg (tt, passives low),
-  OTA B loop gain 65.2 dB (ff, 1.62 V, 105 C), linear swing 708.6 mV (ss,
-  -40 C, passives low).
-- `make test-corners` (`doc/test_mode_corners.md`, revision d8854ae): two
+  passives high), integrator loop phase margin 69.8 deg (tt, passives low),
+  OTA B's DC gain over the swing 63.3 dB, at 0.40 V (ff, 1.62 V, 105 C),
+  linear swing 708.6 mV (ss, -40 C, passives low).
+- `make test-corners` (`doc/test_mode_corners.md`, revision 2a76ac8): two
   pairs of test-mode rows, the second row of each with -20 or +20 mV of
   column offset, at each crossing of 1.62 and 1.98 V with -40 and 105 C for
   tt, ss and ff devices, passives typical. The signature is 127 in every
-  row, the residue with no offset lies 58.9 to 81.3 mV from the threshold,
-  and an offset moves it by at most 8.2 mV.
+  row, the residue with no offset lies 53.8 to 74.5 mV from the threshold,
+  and an offset moves it by at most 6.7 mV.
 - `make mismatch` (`doc/mismatch.md`, revision 4d24e22): the test
   signature is 127 in each of 30 fixed-seed mismatch samples at tt. That
   revision's test deck stepped at most 10 ns; the nominal tt signature of
   that deck was the same in the run at 1 ns and trtol 1 of the convergence
-  record of revision 3c2c716. The record was not run again at 5 ns.
-- `make model-linearity` (`doc/model_linearity.md`, revision 4d24e22): the
+  record of revision 3c2c716. The record was not run again at 5 ns, nor
+  with OTA B's cascode bias from replicas (revision 2a76ac8).
+- `make model-linearity` (`doc/model_linearity.md`, revision 2a76ac8): the
   model's transfer at tt over every code, with its parameters from the
   block runs (the CDS network's schematic and the extracted core): INL
-  0.038 LSB against the end-point line (code 9), 0.038 LSB against the
-  best-fit line, DNL 0.025 LSB (code 1), and an LSB of 1.564 mV against the
+  0.045 LSB against the end-point line (code 37), 0.042 LSB against the
+  best-fit line, DNL 0.031 LSB (code 1), and an LSB of 1.564 mV against the
   ideal 1.5625 mV.
-- `make plots` (`doc/plots/`, revision 4d24e22): the model's transfer and
+- `make plots` (`doc/plots/`, revision 2a76ac8): the model's transfer and
   its DNL and INL, the mismatch record's signatures, OTA B's loop gain on
   the extracted core and the noise terms at every corner, from runs of the
   `ota` and `noise` benches.
@@ -365,6 +373,11 @@ Keeping only the measured nodes halved the memory. The fine points that
 make the row decks converge (see `make convergence`) cost about 27 % more
 time points and 7 % more time; the 0.1 ns points after the pixel's reset
 release, added since, are about 190 more per row.
+
+On revision 2a76ac8 the whole of `.ci/run` took 2306 s (38 minutes) from
+a clean clone with an empty HOME, with `make crossings`, `make
+model-linearity` and `make convergence` started beside it; the spec check
+of the column's `signoff run` took 1819 s and its fault check 413 s.
 
 Measured on revision d8854ae, on this machine (8 cores): the whole of
 `.ci/run` took 1905 s (32 minutes) of wall time from a clean clone with an

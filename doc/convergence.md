@@ -13,43 +13,48 @@ They show what the tolerance of 7 costs, and judge only where the 1 ns run stopp
 
 | case | figure | committed | 1 ns | difference | verdict | 1 ns, trtol 1 | difference |
 |---|---|---|---|---|---|---|---|
-| conversion_tt_level_0.5_temp_27 | error_lsb | 0.5608 | 0.5626 | 0.001739 | same | 0.1396 | -0.4212 |
+| conversion_tt_level_0.5_temp_27 | error_lsb | 0.5612 | 0.5627 | 0.001454 | same | 0.1591 | -0.4021 |
 | conversion_tt_level_0.5_temp_27 | code | 123 | 123 | 0 | same | 124 | 1 |
 | conversion_tt_level_0.5_temp_27 | ones | 123 | 123 | 0 | same | 124 | 1 |
-| conversion_tt_level_0.5_temp_27 | delta_mv | 193.1 | 193.1 | 0.003 | same | 193.5 | 0.468 |
-| conversion_ss_cold_level_0.1_temp_m40 | error_lsb | 0.6954 | 0.6706 | -0.02477 | same | 0.6067 | -0.08865 |
-| conversion_ss_cold_level_0.1_temp_m40 | code | 26 | 26 | 0 | same | 26 | 0 |
-| conversion_ss_cold_level_0.1_temp_m40 | ones | 26 | 26 | 0 | same | 26 | 0 |
-| conversion_ss_cold_level_0.1_temp_m40 | delta_mv | 39.54 | 39.58 | 0.0387 | same | 39.68 | 0.1385 |
-| conversion_ff_hot_level_0.9_temp_105 | error_lsb | 0.06024 | 0.03414 | -0.02611 | same | 0.1087 | 0.04844 |
+| conversion_tt_level_0.5_temp_27 | delta_mv | 193.1 | 193.1 | 0.003 | same | 193.5 | 0.437 |
+| conversion_ss_cold_level_0.1_temp_m40 | error_lsb | 0.3044 | 0.3304 | 0.02591 | same | 0.3957 | 0.09121 |
+| conversion_ss_cold_level_0.1_temp_m40 | code | 25 | 25 | 0 | same | 25 | 0 |
+| conversion_ss_cold_level_0.1_temp_m40 | ones | 25 | 25 | 0 | same | 25 | 0 |
+| conversion_ss_cold_level_0.1_temp_m40 | delta_mv | 39.54 | 39.58 | 0.0405 | same | 39.68 | 0.1425 |
+| conversion_ff_hot_level_0.9_temp_105 | error_lsb | 0.06114 | 0.03412 | -0.02702 | same | 0.1156 | 0.0545 |
 | conversion_ff_hot_level_0.9_temp_105 | code | 230 | 230 | 0 | same | 230 | 0 |
 | conversion_ff_hot_level_0.9_temp_105 | ones | 230 | 230 | 0 | same | 230 | 0 |
-| conversion_ff_hot_level_0.9_temp_105 | delta_mv | 359.5 | 359.4 | -0.041 | same | 359.5 | 0.076 |
+| conversion_ff_hot_level_0.9_temp_105 | delta_mv | 359.5 | 359.4 | -0.043 | same | 359.6 | 0.085 |
 | test_mode_tt_offset_mv_20 | signature | 127 |  |  | same (trtol 1 judges) | 127 | 0 |
 | test_mode_tt_offset_mv_20 | signature_offset | 127 |  |  | same (trtol 1 judges) | 127 | 0 |
 | test_mode_tt_offset_mv_20 | shift_counts | 0 |  |  | same (trtol 1 judges) | 0 | 0 |
-| test_mode_tt_offset_mv_20 | residue_mv | 72.2 |  |  | same (trtol 1 judges) | 69.74 | -2.454 |
-| test_mode_tt_offset_mv_20 | residue_offset_mv | 77.04 |  |  | same (trtol 1 judges) | 75.2 | -1.84 |
+| test_mode_tt_offset_mv_20 | residue_mv | 68.6 |  |  | same (trtol 1 judges) | 67.25 | -1.353 |
+| test_mode_tt_offset_mv_20 | residue_offset_mv | 73.97 |  |  | same (trtol 1 judges) | 72.77 | -1.207 |
 | test_mode_ss_cold_offset_mv_20 | signature | 127 | 127 | 0 | same | 127 | 0 |
 | test_mode_ss_cold_offset_mv_20 | signature_offset | 127 | 127 | 0 | same | 127 | 0 |
 | test_mode_ss_cold_offset_mv_20 | shift_counts | 0 | 0 | 0 | same | 0 | 0 |
-| test_mode_ss_cold_offset_mv_20 | residue_mv | 62.64 | 65.51 | 2.87 | same | 65.24 | 2.603 |
-| test_mode_ss_cold_offset_mv_20 | residue_offset_mv | 71.62 | 75.68 | 4.064 | same | 74.78 | 3.164 |
+| test_mode_ss_cold_offset_mv_20 | residue_mv | 80.03 | 81.67 | 1.639 | same | 82.25 | 2.219 |
+| test_mode_ss_cold_offset_mv_20 | residue_offset_mv | 87.5 | 89.83 | 2.335 | same | 90.47 | 2.976 |
+| test_mode_ss_cold_offset_mv_m20 | signature | 127 | 127 | 0 | same | 127 | 0 |
+| test_mode_ss_cold_offset_mv_m20 | signature_offset | 127 | 127 | 0 | same | 127 | 0 |
+| test_mode_ss_cold_offset_mv_m20 | shift_counts | 0 | 0 | 0 | same | 0 | 0 |
+| test_mode_ss_cold_offset_mv_m20 | residue_mv | 80.03 | 81.67 | 1.64 | same | 82.25 | 2.219 |
+| test_mode_ss_cold_offset_mv_m20 | residue_offset_mv | 76.14 | 79.22 | 3.071 | same | 79.99 | 3.849 |
 | test_mode_ff_hot_offset_mv_m20 | signature | 127 | 127 | 0 | same | 127 | 0 |
 | test_mode_ff_hot_offset_mv_m20 | signature_offset | 127 | 127 | 0 | same | 127 | 0 |
 | test_mode_ff_hot_offset_mv_m20 | shift_counts | 0 | 0 | 0 | same | 0 | 0 |
-| test_mode_ff_hot_offset_mv_m20 | residue_mv | 68.53 | 70.1 | 1.578 | same | 63.32 | -5.201 |
-| test_mode_ff_hot_offset_mv_m20 | residue_offset_mv | 57.94 | 58.24 | 0.3001 | same | 53.55 | -4.392 |
+| test_mode_ff_hot_offset_mv_m20 | residue_mv | 66.09 | 66.06 | -0.031 | same | 59.3 | -6.797 |
+| test_mode_ff_hot_offset_mv_m20 | residue_offset_mv | 56.25 | 56.37 | 0.1171 | same | 51.44 | -4.81 |
 | test_mode_ff_hot_offset_mv_m10 | signature | 127 | 127 | 0 | same | 127 | 0 |
 | test_mode_ff_hot_offset_mv_m10 | signature_offset | 127 | 127 | 0 | same | 127 | 0 |
 | test_mode_ff_hot_offset_mv_m10 | shift_counts | 0 | 0 | 0 | same | 0 | 0 |
-| test_mode_ff_hot_offset_mv_m10 | residue_mv | 68.53 | 70.1 | 1.577 | same | 63.32 | -5.203 |
-| test_mode_ff_hot_offset_mv_m10 | residue_offset_mv | 60.06 | 60.51 | 0.4538 | same | 55.41 | -4.65 |
+| test_mode_ff_hot_offset_mv_m10 | residue_mv | 66.09 | 66.06 | -0.031 | same | 59.3 | -6.797 |
+| test_mode_ff_hot_offset_mv_m10 | residue_offset_mv | 58.55 | 58.62 | 0.0621 | same | 54.56 | -3.992 |
 | offset_tt | ones | 0 | 0 | 0 | same |  |  |
-| offset_tt | column_mv | 0.06315 | -0.08665 | -0.1498 | same |  |  |
-| power_tt | column_uw | 140 | 140.1 | 0.053 | same | 139.7 | -0.274 |
+| offset_tt | column_mv | 0.09213 | 0.1824 | 0.09022 | same |  |  |
+| power_tt | column_uw | 140.6 | 140.5 | -0.033 | same | 140.4 | -0.201 |
 
-35 of 35 figures are the same within their tolerance.
+40 of 40 figures are the same within their tolerance.
 
 Runs that stopped:
 

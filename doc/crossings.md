@@ -40,45 +40,45 @@ judged against the specification's limits at that crossing.
 
 | crossing | settle_us | isink_ua | ia_ua | ib_ua | rows |
 |---|---|---|---|---|---|
-| ss_cold_passives_typical | 1.882 | 0.8132 | 1.646 | 1.646 | self-biased reference within 1% of its f: 1.8819 us, met on the schematic |
+| ss_cold_passives_typical | 1.879 | 0.8132 | 1.646 | 1.646 | self-biased reference within 1% of its f: 1.8795 us, met on the schematic |
 | ff_hot_low_supply | 0 | 1.131 | 2.264 | 2.264 | self-biased reference within 1% of its f: 0 us, met on the schematic |
 | tt_passives_high | 0 | 0.8484 | 1.707 | 1.707 | self-biased reference within 1% of its f: 0 us, met on the schematic |
 | tt_passives_low | 0 | 1.219 | 2.451 | 2.451 | self-biased reference within 1% of its f: 0 us, met on the schematic |
-| ss_cold_passives_low | 1.794 | 0.9982 | 2.019 | 2.019 | self-biased reference within 1% of its f: 1.7944 us, met on the schematic |
+| ss_cold_passives_low | 1.795 | 0.9982 | 2.019 | 2.019 | self-biased reference within 1% of its f: 1.7951 us, met on the schematic |
 | ff_hot_passives_high | 0 | 1.011 | 2.024 | 2.024 | self-biased reference within 1% of its f: 0 us, met on the schematic |
 
 ## CDS stage (bench `cds`)
 
 | crossing | phase_margin_deg | pm_az | pm_amp | tail_margin_mv | tau_amp_ns | rows |
 |---|---|---|---|---|---|---|
-| ss_cold_passives_typical | 72.95 | 84.81 | 80.94 | 321.4 | 10.32 | CDS stage loop phase margin, the worst o: 72.954 deg, met on the schematic |
-| ff_hot_low_supply | 65.8 | 82.44 | 75 | 687.5 | 8.668 | CDS stage loop phase margin, the worst o: 65.799 deg, met on the schematic |
-| tt_passives_high | 69.91 | 85.07 | 78.77 | 691.8 | 10.56 | CDS stage loop phase margin, the worst o: 69.914 deg, met on the schematic |
-| tt_passives_low | 66.78 | 83.43 | 75.77 | 652.6 | 6.775 | CDS stage loop phase margin, the worst o: 66.784 deg, met on the schematic |
-| ss_cold_passives_low | 70.94 | 83.84 | 79.23 | 303.5 | 7.916 | CDS stage loop phase margin, the worst o: 70.942 deg, met on the schematic |
-| ff_hot_passives_high | 65.05 | 84.35 | 74.71 | 1055 | 9.746 | CDS stage loop phase margin, the worst o: 65.052 deg, met on the schematic |
+| ss_cold_passives_typical | 72.97 | 84.81 | 81.46 | 321.4 | 10.3 | CDS stage loop phase margin, the worst o: 72.969 deg, met on the schematic |
+| ff_hot_low_supply | 65.83 | 82.46 | 75.66 | 687.5 | 8.599 | CDS stage loop phase margin, the worst o: 65.825 deg, met on the schematic |
+| tt_passives_high | 69.94 | 85.08 | 79.36 | 691.8 | 10.48 | CDS stage loop phase margin, the worst o: 69.935 deg, met on the schematic |
+| tt_passives_low | 66.81 | 83.45 | 76.42 | 652.6 | 6.735 | CDS stage loop phase margin, the worst o: 66.811 deg, met on the schematic |
+| ss_cold_passives_low | 70.96 | 83.84 | 79.8 | 303.5 | 7.897 | CDS stage loop phase margin, the worst o: 70.961 deg, met on the schematic |
+| ff_hot_passives_high | 65.08 | 84.36 | 75.33 | 1055 | 9.663 | CDS stage loop phase margin, the worst o: 65.077 deg, met on the schematic |
 
 ## integrator core (bench `ota`)
 
-| crossing | gain_db | phase_margin_deg | pm_p1 | pm_p2 | pm_rst | tau_p2_ns | rows |
-|---|---|---|---|---|---|---|---|
-| ss_cold_passives_typical | 70.2 | 80.77 | 80.77 | 86.01 | 91.16 | 9.393 | integrator OTA DC gain in its loop, extr: 70.198 dB, met on the schematic; integrator loop phase margin with its re: 80.768 deg, met on the schematic |
-| ff_hot_low_supply | 65.23 | 77.97 | 77.97 | 80.99 | 92.61 | 8.299 | integrator OTA DC gain in its loop, extr: 65.23 dB, met on the schematic; integrator loop phase margin with its re: 77.972 deg, met on the schematic |
-| tt_passives_high | 69.15 | 81.11 | 81.11 | 83.06 | 90.44 | 9.976 | integrator OTA DC gain in its loop, extr: 69.146 dB, met on the schematic; integrator loop phase margin with its re: 81.106 deg, met on the schematic |
-| tt_passives_low | 68.93 | 77.78 | 77.78 | 80.7 | 89.96 | 6.34 | integrator OTA DC gain in its loop, extr: 68.926 dB, met on the schematic; integrator loop phase margin with its re: 77.782 deg, met on the schematic |
-| ss_cold_passives_low | 70.64 | 78.93 | 78.93 | 85.02 | 91.19 | 7.13 | integrator OTA DC gain in its loop, extr: 70.645 dB, met on the schematic; integrator loop phase margin with its re: 78.927 deg, met on the schematic |
-| ff_hot_passives_high | 65.99 | 80.37 | 80.37 | 82.28 | 90.31 | 9.276 | integrator OTA DC gain in its loop, extr: 65.992 dB, met on the schematic; integrator loop phase margin with its re: 80.371 deg, met on the schematic |
+| crossing | gain_db | gain_level_v | phase_margin_deg | pm_p1 | pm_p2 | pm_rst | tau_p2_ns | rows |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_passives_typical | 67.57 | 0.4 | 73.53 | 73.53 | 79.52 | 86.29 | 10.23 | integrator OTA DC gain in its loop, the : 67.568 dB, met on the schematic; integrator loop phase margin with its re: 73.528 deg, met on the schematic |
+| ff_hot_low_supply | 63.26 | 0.4001 | 70.52 | 70.52 | 74.64 | 86.54 | 9.766 | integrator OTA DC gain in its loop, the : 63.261 dB, met on the schematic; integrator loop phase margin with its re: 70.522 deg, met on the schematic |
+| tt_passives_high | 66.42 | 0.4 | 74.25 | 74.25 | 77.11 | 85.65 | 11.46 | integrator OTA DC gain in its loop, the : 66.419 dB, met on the schematic; integrator loop phase margin with its re: 74.252 deg, met on the schematic |
+| tt_passives_low | 66.37 | 0.4 | 69.77 | 69.77 | 73.95 | 84.02 | 7.336 | integrator OTA DC gain in its loop, the : 66.369 dB, met on the schematic; integrator loop phase margin with its re: 69.772 deg, met on the schematic |
+| ss_cold_passives_low | 67.92 | 0.4 | 70.88 | 70.88 | 77.87 | 85.56 | 7.85 | integrator OTA DC gain in its loop, the : 67.92 dB, met on the schematic; integrator loop phase margin with its re: 70.884 deg, met on the schematic |
+| ff_hot_passives_high | 63.64 | 0.4001 | 73.18 | 73.18 | 76.12 | 85.1 | 10.9 | integrator OTA DC gain in its loop, the : 63.636 dB, met on the schematic; integrator loop phase margin with its re: 73.182 deg, met on the schematic |
 
 ## integrator transient (bench `integrator`)
 
 | crossing | an1 | an2 | cds_drift_mv | cds_gain | cds_gain_err_pct | cds_hold_mv | cds_offset_mv | chain_input_step_err_mv | rows |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_passives_typical | 0.6 | 0.5998 | -0.0385 | 0.9995 | -0.04813 | -0.0141 | -0.126 | -1.066 | no row |
-| ff_hot_low_supply | 0.5987 | 0.5994 | -0.0047 | 0.9991 | -0.08683 | -0.079 | -0.1293 | -1.064 | no row |
-| tt_passives_high | 0.5997 | 0.5998 | -0.0503 | 0.9995 | -0.049 | -0.0643 | -0.3169 | -0.9829 | no row |
-| tt_passives_low | 0.5997 | 0.5999 | -0.0056 | 0.9995 | -0.04527 | -0.0829 | -0.409 | -1.178 | no row |
-| ss_cold_passives_low | 0.6 | 0.5999 | -0.0071 | 0.9995 | -0.045 | -0.0144 | -0.1433 | -1.16 | no row |
-| ff_hot_passives_high | 0.5988 | 0.5998 | -0.0197 | 0.9993 | -0.06993 | -0.1275 | -0.563 | -0.9867 | no row |
+| ss_cold_passives_typical | 0.6 | 0.6003 | -0.0395 | 0.9995 | -0.04813 | -0.0141 | -0.126 | -1.039 | no row |
+| ff_hot_low_supply | 0.5987 | 0.5994 | -0.0072 | 0.9991 | -0.08683 | -0.0789 | -0.1293 | -1.072 | no row |
+| tt_passives_high | 0.5997 | 0.6005 | -0.0639 | 0.9995 | -0.049 | -0.0642 | -0.3169 | -0.9059 | no row |
+| tt_passives_low | 0.5997 | 0.5998 | -0.006 | 0.9995 | -0.04527 | -0.0829 | -0.409 | -1.195 | no row |
+| ss_cold_passives_low | 0.6 | 0.5998 | -0.0072 | 0.9995 | -0.045 | -0.0144 | -0.1433 | -1.176 | no row |
+| ff_hot_passives_high | 0.5988 | 0.5999 | -0.0281 | 0.9993 | -0.06993 | -0.1275 | -0.563 | -0.9849 | no row |
 
 ## comparator (bench `comparator`)
 
