@@ -80,8 +80,10 @@ never reaches +257.
 
 The integrator starts one feedback step below zero (half of Cint is reset
 to VREFN), which puts the final residue midway between two thresholds, so
-CODE rounds rather than truncates. A dark pixel (dV near 0) gives CODE 0,
-and a pixel brighter than full scale gives CODE 255. The transfer of the
+CODE rounds rather than truncates. A pixel with dV near 0 gives CODE 0.
+With no light, the pixel's own leakage and TX charge already lower the
+column by a few mV, most at 105 C, so a dark pixel reads a few codes above
+0. A pixel brighter than full scale gives CODE 255. The transfer of the
 real-number model is plotted below; its linearity record is
 `doc/model_linearity.md`.
 
