@@ -210,7 +210,7 @@ unrouted nets, not by LVS.
 On a fresh machine with the tools below, one command converts a row at the
 typical corner (half scale) beside a pair of test-mode rows (no offset, then
 20 mV of column offset), and ends by printing CODE and SIGNATURE on lines of
-their own (7 minutes on revision d8854ae, see the run times below):
+their own (6.5 minutes on revision f4b1f7e, see the run times below):
 
     make row
 
@@ -374,10 +374,14 @@ make the row decks converge (see `make convergence`) cost about 27 % more
 time points and 7 % more time; the 0.1 ns points after the pixel's reset
 release, added since, are about 190 more per row.
 
-On revision 2a76ac8 the whole of `.ci/run` took 2306 s (38 minutes) from
-a clean clone with an empty HOME, with `make crossings`, `make
-model-linearity` and `make convergence` started beside it; the spec check
-of the column's `signoff run` took 1819 s and its fault check 413 s.
+On revision f4b1f7e (the circuit and decks of 2a76ac8), on this machine
+(8 cores) with nothing else running, the whole of `.ci/run` took 2003 s (33
+minutes) from a clean clone with an empty HOME; the spec check of the
+column's `signoff run` took 1436 s and its fault check 443 s. Right after,
+on a fresh clone of the same revision with an empty HOME, `make row` took
+387 s and printed CODE = 123 and SIGNATURE = 127. On revision 2a76ac8
+`.ci/run` had taken 2306 s with `make crossings`, `make model-linearity` and
+`make convergence` started beside it.
 
 Measured on revision d8854ae, on this machine (8 cores): the whole of
 `.ci/run` took 1905 s (32 minutes) of wall time from a clean clone with an

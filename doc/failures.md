@@ -77,7 +77,7 @@ those of the CI run in the README.
 
 ## Testbenches and simulation
 
-- **Residue decision flipped back over 5 ns steps.** With the mended OTA B, the test-mode pair at ss_cold with -20 mV of offset gave 2 counts of shift: the comparator took the residue decision right, 77 mV above the threshold, and its latch flipped back about 7 ns later, while the end of the row kicked VINT and the clock was still high. The same row at a 1 ns step everywhere kept the decision (0 counts, residue 83.0 and 80.6 mV against 80.1 and 76.8 mV). The row decks now also step every nanosecond from 10 ns before the residue decision to 40 ns after it, which gives 0 counts and 80.0 and 76.1 mV there.
+- **Residue decision flipped back over 5 ns steps.** With the mended OTA B, the test-mode pair at ss_cold with -20 mV of offset gave 2 counts of shift (`signoff sim`, bench `test_mode`, core extracted): the comparator took the residue decision right, 77 mV above the threshold, and its latch flipped back about 7 ns later, while the end of the row kicked VINT and the clock was still high. The same row at a 1 ns step everywhere kept the decision (0 counts, residue 83.0 and 80.6 mV against 80.1 and 76.8 mV). The row decks now also step every nanosecond from 10 ns before the residue decision to 40 ns after it, which gives 0 counts and 80.0 and 76.1 mV there.
 
 - **Capacitances read from an AC run with every reference driven.** The first noise deck read FD's capacitance and the follower's gain from an AC run in which VCLAMP and VCM also carried their AC values, so the CDS stage pushed the column back through C1. The follower gain read 0.82 at tt against 0.91 with the references quiet, which put the photodiode term 10 % low. The noise deck now silences the references for that run.
 - **Whole-column runs not converged in time step.** With a 10 ns step and trtol 7, ngspice stepped over the integrator's RC-delayed reset release, and the charge left on the offset-storage capacitor then depended on where the time points fell (0.04 against 0.43 mV between two rows at ss_cold, 2 counts of test-mode shift). The row decks now force 1 ns points for 150 ns after AZ falls and 300 ns after INT_RST falls, and `make convergence` compares each row deck with a 1 ns run.
